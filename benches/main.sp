@@ -1,0 +1,57 @@
+main: the whole modulator, sine in, spikes out
+* 200 mVpp differential sine of f_sig through 100 kOhm on each input, two
+* signal periods; CLK through a kit inverter; IBIAS 2 nA drawn from VDD;
+* VTH and VRST through 10 kOhm with 1 nF of decoupling; SPIKE loaded by a kit
+* inverter (the encoder's input). The clock driver and the SPIKE load have
+* their own supply: the power row counts the modulator alone.
+* The post script (benches/main_post.py) reads main.dat.
+.param fast=0
+.param tclk={100u - 90u*fast}
+.param fsig={20 + 180*fast}
+.param tstop={2/fsig}
+.include cells/ifm_top.spice
+VDD vdd 0 {vdd}
+VDDX vddx 0 {vdd}
+* input: sig = v(inp_s) - v(inn_s) = 0.1 sin(2 pi fsig t)
+Vsp inp_s 0 SIN({vcm} 0.05 {fsig})
+Vsn inn_s 0 SIN({vcm} -0.05 {fsig})
+Rsp inp_s inp 100k
+Rsn inn_s inn 100k
+* clock: clkb falls at k T, so CLK rises at k T (plus the inverter's delay)
+Vck clkb 0 PULSE({vdd} 0 0 2n 2n {tclk/2-2n} {tclk})
+Xck clkb 0 0 vddx vddx clk sky130_fd_sc_hd__inv_1
+* bench references
+IBIAS vdd ibias 2n
+Vth vth_s 0 {vth}
+Rth vth_s vth 10k
+Cth vth 0 1n
+Vrst vrst_s 0 {vrst}
+Rrst vrst_s vrst 10k
+Crst vrst 0 1n
+Vfast fast_s 0 {fast*vdd}
+Rfast fast_s fast 1k
+* the modulator
+Xifm vdd 0 inp inn clk fast ibias vth vrst spike ifm_top
+* SPIKE load: the encoder's input
+Xld spike 0 0 vddx vddx spike_n sky130_fd_sc_hd__inv_1
+.options reltol=1e-4 method=gear
+.tran 20n {tstop} 0 {tclk/50}
+.save v(clk) v(spike) v(fast) i(vdd) v(inp_s) v(inn_s) v(vdd) v(xifm.vint)
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+let clk = v(clk)
+let spike = v(spike)
+let fast = v(fast)
+let isup = i(vdd)
+let sig = v(inp_s) - v(inn_s)
+let vsup = v(vdd)
+wrdata main.dat clk spike fast isup sig vsup
+let vint = v(xifm.vint)
+meas tran vint_max max vint
+meas tran vint_min min vint
+.endc
+.end

@@ -1,0 +1,33 @@
+ota_dc: DC transfer of ifm_ota with OUT and IPED held at 0.75 V
+* Differential input from a 100 kOhm source on each side around {vcm};
+* IBIAS 2 nA drawn from VDD; IDLY into a diode like the delay cell's bias.
+.param fast=0
+VDD vdd 0 {vdd}
+Vvid vdiff 0 0
+Bsp inp_s 0 V = {vcm} + v(vdiff)/2
+Bsn inn_s 0 V = {vcm} - v(vdiff)/2
+Rsp inp_s inp 100k
+Rsn inn_s inn 100k
+IBIAS vdd ibias 2n
+VFAST fast 0 {fast*vdd}
+Vout out 0 0.75
+Vped iped 0 0.75
+* IDLY load: the delay cell's bias diode
+XMd idly idly 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDUT vdd 0 inp inn out iped idly ibias fast ifm_ota
+.control
+set num_threads=1
+dc Vvid -0.3 0.3 0.002
+set wr_singlescale
+set wr_vecnames
+let iout = i(vout)
+let vid = v(vdiff)
+wrdata ota_dc.dat vid iout
+let ip = i(vped)
+meas dc iped_na find ip when v-sweep=0
+let ipn = iped_na*1e9
+echo "iped_na = $&ipn"
+meas dc vtail_c find v(xdut.tc) when v-sweep=0
+echo "vtail_c = $&vtail_c"
+.endc
+.end

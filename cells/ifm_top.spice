@@ -1,0 +1,24 @@
+* ifm_top: the appifm modulator, the four leaf blocks wired as in the
+* architecture. Not a signed-off cell: decks .include it.
+* SPIKE is FIRE through a kit buffer; it is high for one clock cycle from
+* just after the rising CLK edge at which VINT was found above VTH.
+.subckt ifm_top VDD VSS INP INN CLK FAST IBIAS VTH VRST SPIKE
+* OTA: signal current and pedestal both into the integrating node VINT
+Xota VDD VSS INP INN VINT VINT IDLY IBIAS FAST ifm_ota
+* C_int and the reset switch to VRST
+Xint VSS VINT VRST RST ifm_integ
+* clocked comparator: VINT against VTH, decision held for the cycle
+Xcmp VDD VSS VINT VTH CLK FIRE FIREB ifm_comp
+* refractory delay: RST rises ~0.5 us (slow) after FIREB falls and falls
+* tau_r after FIREB rises
+Xdly VDD VSS FIREB RST IDLY ifm_delay
+* SPIKE buffer
+Xbuf FIRE VSS VSS VDD VDD SPIKE sky130_fd_sc_hd__buf_2
+* ---- estimated wire loads between the blocks
+Cw_vint VINT VSS 30f
+Cw_fire FIRE VSS 5f
+Cw_fireb FIREB VSS 5f
+Cw_rst RST VSS 10f
+Cw_idly IDLY VSS 10f
+Cw_spike SPIKE VSS 10f
+.ends ifm_top

@@ -1,0 +1,59 @@
+"""Signal-to-error ratio of a reconstruction.
+
+    SER = 10 log10( sum (ref - mean ref)^2 / sum (ref - est)^2 )
+
+on a dense uniform grid over the central period [0.5, 1.5] / f_sig of a
+two-period record.  ser_fit_db first fits a est + b to ref by least squares
+(the gain and offset that the tag applies in use).
+"""
+
+import numpy as np
+
+from .sinc import reconstruct
+from .windows import windows_from_edges
+
+GRID_POINTS = 2001
+
+
+def central_grid(f_sig, n=GRID_POINTS):
+    """Uniform grid over the central period of a two-period record."""
+    return np.linspace(0.5 / f_sig, 1.5 / f_sig, n)
+
+
+def _pair(ref, est):
+    ref = np.asarray(ref, dtype=float)
+    est = np.asarray(est, dtype=float)
+    if ref.ndim != 1 or ref.shape != est.shape or ref.size < 3:
+        raise ValueError("ref and est must be equal flat arrays of 3 points or more")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(est))):
+        raise ValueError("ref or est not finite")
+    return ref, est
+
+
+def ser_db(ref, est):
+    """SER in dB with no fit."""
+    ref, est = _pair(ref, est)
+    signal = np.sum((ref - ref.mean()) ** 2)
+    error = np.sum((ref - est) ** 2)
+    if signal <= 0:
+        raise ValueError("reference has no signal")
+    if error == 0:
+        return np.inf
+    return 10 * np.log10(signal / error)
+
+
+def ser_fit_db(ref, est):
+    """SER in dB after the least-squares fit of a est + b to ref."""
+    ref, est = _pair(ref, est)
+    a = np.column_stack([est, np.ones_like(est)])
+    coef, *_ = np.linalg.lstsq(a, ref, rcond=None)
+    return ser_db(ref, a @ coef)
+
+
+def score_edges(k, mode, grid, ref):
+    """SER with fit of the reconstruction from clock-edge indices k, as the
+    tag makes it: nominal T, tau_r and tau_g of the mode, theta = 1, mid-bin
+    crossings; ref is the input on grid."""
+    start, end = windows_from_edges(k, mode.T, mode.tau_r, mode.tau_g)
+    x_hat = reconstruct(start, end, 1.0, mode.band)
+    return ser_fit_db(ref, x_hat(grid))

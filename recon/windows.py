@@ -1,0 +1,71 @@
+"""Integration windows from spikes.
+
+Clocked (this architecture): spike i fires at rising clock edge k_i.  The
+integrator is held from the crossing until (k_i + 1) T + tau_r, then
+integrates until the next crossing, which lies in the cycle before edge
+k_(i+1) and is taken mid-bin:
+
+    a_i = (k_i + 1) T + tau_r - tau_g
+    b_i = k_(i+1) T - T/2     - tau_g
+
+The OTA's output lags its input by tau_g, so both ends move earlier by it.
+
+Unclocked (ideal integrate-and-fire): a_i = t_i + tau_r, b_i = t_(i+1).
+
+In both, integral of x(t) over [a_i, b_i] = theta.
+"""
+
+import numpy as np
+
+MIN_SPIKES = 3  # two windows: the least that a reconstruction can solve
+
+
+def _check_sequence(values, what):
+    """Return values as a float array after rejecting what no spike list is."""
+    try:
+        arr = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{what}: not a list of numbers ({exc})") from None
+    if arr.ndim != 1:
+        raise ValueError(f"{what}: expected a flat list, got shape {arr.shape}")
+    if arr.size == 0:
+        raise ValueError(f"{what}: empty spike list")
+    if arr.size < MIN_SPIKES:
+        raise ValueError(f"{what}: {arr.size} spikes, at least {MIN_SPIKES} needed")
+    if not np.all(np.isfinite(arr)):
+        raise ValueError(f"{what}: non-finite value at index {int(np.argmin(np.isfinite(arr)))}")
+    steps = np.diff(arr)
+    if np.any(steps <= 0):
+        i = int(np.argmax(steps <= 0))
+        raise ValueError(f"{what}: not increasing at index {i + 1} ({arr[i]!r} then {arr[i + 1]!r})")
+    return arr
+
+
+def _check_windows(start, end):
+    length = end - start
+    if np.any(length <= 0):
+        i = int(np.argmax(length <= 0))
+        raise ValueError(f"window {i} has length {length[i]:.3e} s, not above zero")
+    return start, end
+
+
+def windows_from_edges(k, T, tau_r, tau_g=0.0):
+    """Windows (start, end) in s from the clock-edge indices k of the spikes."""
+    arr = _check_sequence(k, "edge indices")
+    if np.any(arr != np.round(arr)):
+        raise ValueError("edge indices: not integers")
+    if not (T > 0 and np.isfinite(T)):
+        raise ValueError(f"clock period {T!r} is not positive")
+    if not (tau_r >= 0 and np.isfinite(tau_r) and np.isfinite(tau_g)):
+        raise ValueError(f"tau_r {tau_r!r} or tau_g {tau_g!r} not valid")
+    start = (arr[:-1] + 1.0) * T + tau_r - tau_g
+    end = arr[1:] * T - 0.5 * T - tau_g
+    return _check_windows(start, end)
+
+
+def windows_from_times(t, tau_r):
+    """Windows (start, end) in s from continuous spike times t (unclocked IF)."""
+    arr = _check_sequence(t, "spike times")
+    if not (tau_r >= 0 and np.isfinite(tau_r)):
+        raise ValueError(f"tau_r {tau_r!r} is not valid")
+    return _check_windows(arr[:-1] + tau_r, arr[1:])
