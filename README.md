@@ -71,8 +71,9 @@ recon/, not from transistors).
 
 Run times, measured on this project's 8-core machine: one main-bench run at
 one corner takes about 6 minutes on one thread (above the 3 minutes aimed
-at; notes/main-bench-transient.md); the whole `signoff run` took 18 minutes
-(1,079 s) on 8 cores.
+at; notes/main-bench-transient.md); the whole CI, `bash .ci/run` on a clean
+clone (set-up, tests and `signoff run`), took 17.9 minutes (1,072 s) on 8
+cores and ended SIGNOFF OPEN.
 
 ## Use
 
