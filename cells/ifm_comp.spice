@@ -6,8 +6,10 @@
 * Main use: INP = VINT (0.55..1.0 V, on C_int), INN = VTH (0.9 V).
 * Junction areas: one finger, 0.29 um of diffusion each side
 * (ad = as = 0.29 w, pd = ps = 2 (w + 0.29)).
-* Sizes stay off the model bin edges (W 0.55/1/3, L 0.5/1/2/4/8 um); the
-* pfet_01v8_hvt bin at W 0.42, L 0.5-0.6 fails the model check at ss.
+* Sizes stay off the model bin edges (W 0.55/1/3, L 0.5/1/2/4/8 um), but for
+* the tail stack (W 1, L 0.15), which the comp and main benches ran at tt,
+* ss_cold and ff_hot; the pfet_01v8_hvt bin at W 0.42, L 0.5-0.6 fails the
+* model check at ss.
 .subckt ifm_comp VDD VSS INP INN CLK FIRE FIREB
 
 * ---- strong-arm latch
