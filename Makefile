@@ -11,6 +11,8 @@ export TMPDIR ?= /tmp
 BENCH ?= main
 CORNER ?= tt
 FAST ?= 0
+# one run folder a run: benches at other corners or by other workers never share it
+OUT ?= build/sim/$(BENCH)-$(CORNER)-fast$(FAST)
 
 .PHONY: venv run test unit signoff pending curve sim clean
 
@@ -25,7 +27,7 @@ run: venv
 	signoff sim signoff/appifm.toml main --corner tt --at fast=0 --samples 0
 
 sim: venv
-	signoff sim signoff/appifm.toml $(BENCH) --corner $(CORNER) --at fast=$(FAST) --samples 0
+	signoff sim signoff/appifm.toml $(BENCH) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(OUT)
 
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,6 +1,6 @@
 comp bench: ifm_comp trip point, decision delay, energy and idle current
 * ifm_comp as in the modulator: INP is the integrating node (source through
-* 100 kOhm, 20 pF), INN the threshold (vth through 10 kOhm, 1 nF), CLK from a
+* 100 kOhm, 20 pF), INN the threshold (vth through 10 kOhm, 20 pF), CLK from a
 * kit inverter, FIRE into the SPIKE buffer, FIREB into the refractory delay.
 * Runs 1a and 1b ramp INP slowly across the threshold (4 mV a cycle over
 * +-16 mV, then 0.4 mV a cycle about the coarse trip point) and find the trip
@@ -48,10 +48,13 @@ Xck clk_src 0 0 vdd vdd clk_drv sky130_fd_sc_hd__inv_1
 * ammeter on the CLK pin, for the clock charge that the comparator draws
 Vclk clk_drv clk 0
 
-* threshold: vth through 10 kOhm with 1 nF of decoupling, as in the main bench
+* threshold: vth through 10 kOhm with 20 pF of on-chip decoupling (one C_int
+* of MIM), as in the main bench; cth is a parameter so that the trip point can
+* be compared with a larger capacitor
+.param cth=20p
 Vth vth_src 0 {vth}
 Rth vth_src inn 10k
-Cth inn 0 1n
+Cth inn 0 {cth}
 
 * integrating node: source through 100 kOhm, 20 pF
 * runs 1a, 1b: ramp starting just before the first edge

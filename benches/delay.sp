@@ -8,7 +8,7 @@ ifm_delay bench: refractory delay, reset delay, runt filter, idle current
 .csparam vhalf={vdd/2}
 
 Vvdd vdd 0 {vdd}
-* DUT supply through its own ammeter: ibias excludes the IDLY stand-in and the driver
+* DUT supply through its own ammeter: ibias excludes the OTA and the driver
 Vdut vdd vdut 0
 
 * FIREB stand-in: 1 ns source edges through a kit inverter (real edge and drive)
@@ -16,9 +16,16 @@ Vfire fire 0 pwl(0 0 {T} 0 {T+1n} {vdd} {T+5n} {vdd} {T+6n} 0
 + {2*T} 0 {2*T+1n} {vdd} {3*T} {vdd} {3*T+1n} 0)
 Xdrv fire 0 0 vdd vdd in sky130_fd_sc_hd__inv_1
 
-* stand-in for the OTA's PMOS mirror output (I_u/10), with a mirror-like output resistance
-Iidly vdd idly {0.2n + 1.8n*fast}
-Ridly vdd idly {100G/(1 + 9*fast)}
+* IDLY from the real OTA bias chain: ifm_ota at zero input (inputs at vcm
+* through 100 kOhm), OUT and IPED held at mid-ramp, IBIAS 2 nA from VDD
+Vcm cm_s 0 {vcm}
+Rcmp cm_s ota_inp 100k
+Rcmn cm_s ota_inn 100k
+IBIAS vdd ibias 2n
+VFAST fast 0 {fast*vdd}
+Vota_out ota_out 0 0.75
+Vota_ped ota_ped 0 0.75
+Xota vdd 0 ota_inp ota_inn ota_out ota_ped idly ibias fast ifm_ota
 
 Xdut vdut 0 in out idly ifm_delay
 

@@ -1,8 +1,8 @@
 main: the whole modulator, sine in, spikes out
 * 200 mVpp differential sine of f_sig through 100 kOhm on each input, two
 * signal periods; CLK through a kit inverter; IBIAS 2 nA drawn from VDD;
-* VTH and VRST through 10 kOhm with 1 nF of decoupling; SPIKE loaded by a kit
-* inverter (the encoder's input). The clock driver and the SPIKE load have
+* VTH and VRST through 10 kOhm with 20 pF of decoupling; SPIKE and UNDER
+* loaded by kit inverters (the encoder's inputs). The clock driver and the SPIKE load have
 * their own supply: the power row counts the modulator alone.
 * The post script (benches/main_post.py) reads main.dat.
 .param fast=0
@@ -22,21 +22,24 @@ Vck clkb 0 PULSE({vdd} 0 0 2n 2n {tclk/2-2n} {tclk})
 Xck clkb 0 0 vddx vddx clk sky130_fd_sc_hd__inv_1
 * bench references
 IBIAS vdd ibias 2n
+* VTH and VRST: 20 pF of on-chip decoupling each (one C_int of MIM); the
+* comp bench shows the trip point within 0.4 mV of its value with 1 nF
 Vth vth_s 0 {vth}
 Rth vth_s vth 10k
-Cth vth 0 1n
+Cth vth 0 20p
 Vrst vrst_s 0 {vrst}
 Rrst vrst_s vrst 10k
-Crst vrst 0 1n
+Crst vrst 0 20p
 Vfast fast_s 0 {fast*vdd}
 Rfast fast_s fast 1k
 * the modulator
-Xifm vdd 0 inp inn clk fast ibias vth vrst spike ifm_top
-* SPIKE load: the encoder's input
+Xifm vdd 0 inp inn clk fast ibias vth vrst spike under ifm_top
+* SPIKE and UNDER loads: the encoder's inputs
 Xld spike 0 0 vddx vddx spike_n sky130_fd_sc_hd__inv_1
-.options reltol=1e-4 method=gear
+Xldu under 0 0 vddx vddx under_n sky130_fd_sc_hd__inv_1
+.options reltol=1e-4 trtol=1 method=gear
 .tran 20n {tstop} 0 {tclk/50}
-.save v(clk) v(spike) v(fast) i(vdd) v(inp_s) v(inn_s) v(vdd) v(xifm.vint)
+.save v(clk) v(spike) v(under) v(fast) i(vdd) v(inp_s) v(inn_s) v(vdd) v(xifm.vint) v(vth) v(xifm.fire) v(xifm.rst)
 .control
 set num_threads=1
 run
@@ -49,8 +52,12 @@ let fast = v(fast)
 let isup = i(vdd)
 let sig = v(inp_s) - v(inn_s)
 let vsup = v(vdd)
-wrdata main.dat clk spike fast isup sig vsup
+let under = v(under)
 let vint = v(xifm.vint)
+let vth = v(vth)
+let fire = v(xifm.fire)
+let rst = v(xifm.rst)
+wrdata main.dat clk spike fast isup sig vsup under vint vth fire rst
 meas tran vint_max max vint
 meas tran vint_min min vint
 .endc

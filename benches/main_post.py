@@ -1,11 +1,14 @@
 """Main bench post script: spikes -> reconstruction -> SER, power, spikes.
 
-Reads $SIGNOFF_DIR/main.dat (wrdata: time clk spike fast isup sig vsup),
-takes what the tag knows (spike edge indices; nominal T, tau_r, tau_g of the
-mode set by the FAST pin), reconstructs with theta = 1 and scores the central
-period [0.5, 1.5] / f_sig after a least-squares gain and offset fit against
-sig.  Prints spikes_per_period, power_nw and ser_db; exits non-zero on any
-failure, and then prints no ser_db.
+Reads $SIGNOFF_DIR/main.dat (wrdata: time clk spike fast isup sig vsup
+under vint vth fire rst), takes what the tag knows (spike edge indices;
+nominal T, tau_r, tau_g of the mode set by the FAST pin), reconstructs with
+theta = 1 and scores the central period [0.5, 1.5] / f_sig after a
+least-squares gain and offset fit against sig.  Prints spikes_per_period,
+power_nw, the waveform checks bad_decisions (of decisions_judged), tau_r_us
+(mean, min, max: FIRE falling to RST falling in the modulator) and
+false_under (UNDER samples from the first spike on), then ser_db; exits
+non-zero on any failure, and then prints no ser_db.
 """
 
 import os
@@ -16,9 +19,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 from recon import central_grid, mode_for, score_edges  # noqa: E402
-from recon.measure import power_nw, read_wrdata, spike_indices  # noqa: E402
+from recon.measure import (  # noqa: E402
+    bad_decisions, power_nw, read_wrdata, refractory_delays, spike_indices)
 
-COLUMNS = ["time", "clk", "spike", "fast", "isup", "sig", "vsup"]
+COLUMNS = ["time", "clk", "spike", "fast", "isup", "sig", "vsup",
+           "under", "vint", "vth", "fire", "rst"]
 END_TOL = 1e-6  # relative shortfall of the record's end that is rounding
 
 
@@ -43,6 +48,17 @@ def main():
     central = np.count_nonzero((k * mode.T >= t0) & (k * mode.T < t1))
     print(f"spikes_per_period = {central}")
     print(f"power_nw = {power_nw(t, d['isup'], vsup, t0, t1):.6g}")
+    bad, judged = bad_decisions(t, d["clk"], d["fire"], d["vint"], d["vth"], vsup)
+    print(f"bad_decisions = {bad}")
+    print(f"decisions_judged = {judged}")
+    tau_r = refractory_delays(t, d["fire"], d["rst"], vsup) * 1e6
+    print(f"tau_r_us = {np.mean(tau_r):.6g}")
+    print(f"tau_r_min_us = {np.min(tau_r):.6g}")
+    print(f"tau_r_max_us = {np.max(tau_r):.6g}")
+    if k.size == 0:
+        raise ValueError("no spike: false_under and ser_db can't be judged")
+    u = spike_indices(t, d["clk"], d["under"], vsup, mode.T)
+    print(f"false_under = {np.count_nonzero(u >= k[0])}")
     sys.stdout.flush()
 
     grid = central_grid(mode.f_sig)

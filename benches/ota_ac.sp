@@ -14,8 +14,9 @@ IBIAS vdd ibias 2n
 VFAST fast 0 {fast*vdd}
 Vout out 0 0.75
 Vped iped 0 0.75
-* IDLY load: the delay cell's bias diode
-XMd idly idly 0 0 sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IDLY load: the delay cell itself, idle (IN = FIREB held high by a kit inverter)
+Xdin 0 0 0 vdd vdd dly_in sky130_fd_sc_hd__inv_1
+Xdly vdd 0 dly_in dly_out idly ifm_delay
 XDUT vdd 0 inp inn out iped idly ibias fast ifm_ota
 .control
 set num_threads=1

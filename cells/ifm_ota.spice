@@ -83,17 +83,14 @@ XMtb tb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.5
 * IC < 0.03 at 16.5 nA; 800 um2 trades offset (mirror error x I_side/gm =
 * 0.165 V x error) against the pole C_gb/gm (group delay, R4)
 XMpp sp sp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMpo OUT sp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMpo qo sp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMpn sn sn VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMpm nc sn VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* cascoded NMOS turn-around of I-: lvt for headroom (OUT down to 0.55 V at ss);
-* mirror pair 1,000 um2 at W/L 10 (IC < 0.01 at 16.5 nA, small C_gs); cascodes short
-* level diode: lifts nc to about 0.7 V, the mean of VINT, so XMpm and XMpo
-* see the same drain voltage
-XMnl nc nc nk VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnk nk nk nm VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpm qm sn VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMco OUT pu qo VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcm nc pu qm VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnk nc nc nm VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMnm nm nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-XMoc OUT nk no VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMoc OUT nc no VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMno no nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 
 * ---- bias: IBIAS into the reference diode. Slow: 10 + 90 um of width conduct
@@ -107,18 +104,44 @@ XMfi_p fastb FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=
 XMfi_n fastb FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * I_u into the PMOS reference diode, from which the sourced currents are copied
 XMun pu IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-* PMOS reference: W/L 0.42 at L = 10 keeps IC < 0.1 at 20 nA
-XMup pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=10 ad=1.22 as=1.22 pd=8.98 ps=8.98
-* pedestal 1.1 I_u (4.62 / 4.2); long channel against VINT's 0.3 V swing
-XMped IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4.62 l=10 ad=1.34 as=1.34 pd=9.82 ps=9.82
-* delay bias 0.1 I_u (0.42 / 4.2)
-XMdly IDLY pu VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PMOS reference: 10 identical units (W 4 / L 10, inside one model bin,
+* W 3-5 um and L 8-20 um; 0.17 V or more below threshold at 2 nA a unit).
+* The pedestal and IDLY are whole units of the same device: in weak inversion
+* a width ratio across the model bins is no current ratio. 40 um2 a unit:
+* about 3% current sigma for the single IDLY unit. I_u itself reads 7-14%
+* above IBIAS here (XMun's drain sits 0.4-1.1 V above its diode's): a gain
+* for the pedestal, tau_r that much short.
+XMup0 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup1 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup2 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup3 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup4 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup5 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup6 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup7 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup8 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMup9 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pedestal 1.1 I_u: 11 units; long channel against VINT's 0.3 V swing
+XMped0 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped1 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped2 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped3 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped4 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped5 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped6 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped7 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped8 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped9 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMped10 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* delay bias 0.1 I_u: 1 unit
+XMdly IDLY pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- estimated wire loads
 Cw_sp sp VSS 20f
 Cw_sn sn VSS 20f
 Cw_nc nc VSS 10f
-Cw_nk nk VSS 5f
+Cw_qo qo VSS 5f
+Cw_qm qm VSS 5f
 Cw_out OUT VSS 10f
 Cw_inp INP VSS 20f
 Cw_inn INN VSS 20f

@@ -90,6 +90,75 @@ def falling_edges(t, v, level):
     return t[i] + (t[i + 1] - t[i]) * d[i] / (d[i] - d[i + 1])
 
 
+def rising_edges(t, v, level):
+    """Times where v rises through level (linear interpolation)."""
+    t, v, level = _series(t, v, level)
+    d = v - level
+    i = np.flatnonzero((d[:-1] < 0) & (d[1:] >= 0))
+    return t[i] + (t[i + 1] - t[i]) * d[i] / (d[i] - d[i + 1])
+
+
+DECISION_LEAD = 5e-9   # s: the input is sampled this long before the edge
+DECISION_TOL = 1e-3    # V: a decision within this of the threshold is no error
+
+
+def bad_decisions(t, clk, fire, vint, vth, vsup, lead=DECISION_LEAD, tol=DECISION_TOL):
+    """Clocked decisions that contradict their sampled input.
+
+    Each rising CLK edge (crossing vsup/2) decides VINT > VTH; the decision
+    is FIRE at the next falling CLK edge, and the input is VINT - VTH taken
+    `lead` before the edge.  An edge is bad when FIRE is high with the input
+    below -tol, or low with it above +tol.  Edges with no falling edge after
+    them within the record, or no sample `lead` before them, are not judged.
+    Returns (bad, judged); fails when no edge can be judged.
+    """
+    t, clk, fire, vint, vth, vsup = _series(t, clk, fire, vint, vth, vsup)
+    half = 0.5 * vsup
+    rise = rising_edges(t, clk, half)
+    fall = falling_edges(t, clk, half)
+    bad = judged = 0
+    for i, te in enumerate(rise):
+        nxt = rise[i + 1] if i + 1 < rise.size else np.inf
+        after = fall[(fall > te) & (fall < nxt)]
+        if after.size == 0 or te - lead < t[0]:
+            continue
+        tf = after[0]
+        dv = np.interp(te - lead, t, vint) - np.interp(te - lead, t, vth)
+        fired = np.interp(tf, t, fire) > np.interp(tf, t, half)
+        judged += 1
+        if (fired and dv < -tol) or (not fired and dv > tol):
+            bad += 1
+    if judged == 0:
+        raise ValueError("no clock edge with a decision to judge")
+    return bad, judged
+
+
+def refractory_delays(t, fire, rst, vsup):
+    """FIRE falling to the next RST falling, one a spike (s), at vsup/2.
+
+    Every spike but the record's last must see RST fall before FIRE rises
+    again; the last may be cut off by the record's end.
+    """
+    t, fire, rst, vsup = _series(t, fire, rst, vsup)
+    half = 0.5 * vsup
+    f_fall = falling_edges(t, fire, half)
+    f_rise = rising_edges(t, fire, half)
+    r_fall = falling_edges(t, rst, half)
+    delays = []
+    for i, tf in enumerate(f_fall):
+        later = f_rise[f_rise > tf]
+        limit = later[0] if later.size else np.inf
+        r = r_fall[(r_fall > tf) & (r_fall < limit)]
+        if r.size == 0:
+            if i == f_fall.size - 1 and not np.isfinite(limit):
+                continue
+            raise ValueError(f"FIRE fell at {tf:.6e} s and RST did not fall before the next spike")
+        delays.append(r[0] - tf)
+    if not delays:
+        raise ValueError("no spike with a refractory delay in the record")
+    return np.array(delays)
+
+
 def spike_indices(t, clk, spike, vsup, T):
     """Rising-edge indices k of the spikes.
 

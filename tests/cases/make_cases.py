@@ -39,14 +39,23 @@ SWING = 0.3         # V, VRST 0.6 -> VTH 0.9
 GM = {False: 10e-9, True: 100e-9}
 
 
+DECISION_MARGIN = 0.01   # V: |VINT - VTH| at each edge in the main record
+VTH = 0.9                # V
+
+
 def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
-                spike_high=None, spikes=True):
+                spike_high=None, spikes=True, tau_r=None, under_edges=()):
     """Columns of a main-bench record from an ideal clocked IF, and its truth.
 
     The integrator sees the input lagged by the mode's tau_g, as through the
     OTA.  Per cycle n the grid holds nT, nT+e (clock high, spike of the last
-    cycle), nT+3e (spike of this cycle), nT+T/2, nT+T/2+e (clock low).  The
-    supply draws i_idle plus a triangle of i_pulse peak over [nT, nT+3e].
+    cycle), nT+3e (spike of this cycle), nT+2e+tau_r, nT+3e+tau_r (RST falls
+    tau_r after FIRE, which falls at nT+2e), nT+T/2, nT+T/2+e (clock low).
+    The supply draws i_idle plus a triangle of i_pulse peak over [nT, nT+3e].
+    FIRE is SPIKE; RST is high from the spike's cycle until tau_r (default:
+    the mode's) after it.  VINT - VTH is +-DECISION_MARGIN, of the sign of
+    the next edge's decision, from the middle of each cycle to its end.
+    UNDER is high in the cycles of under_edges.
     """
     mode = mode_for(fast)
     T, f = mode.T, mode.f_sig
@@ -60,23 +69,41 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
     prev = np.concatenate([[0.0], state[:-1]])
     high = vsup if spike_high is None else spike_high
 
+    tau_r = mode.tau_r if tau_r is None else tau_r
+    under = np.zeros(n_cyc + 1)
+    under[list(under_edges)] = 1.0
+    nxt = np.concatenate([state[1:], [0.0]])
+    side = lambda s: VTH + DECISION_MARGIN * (2 * s - 1)  # noqa: E731
     n = np.arange(n_cyc)
-    t = np.column_stack([n * T, n * T + e, n * T + 3 * e, n * T + T / 2, n * T + T / 2 + e]).ravel()
-    clk = np.tile([0.0, vsup, vsup, vsup, 0.0], n_cyc)
-    spk = np.column_stack([prev[n], prev[n], state[n], state[n], state[n]]).ravel() * high
-    isup = np.tile([-i_idle, -(i_idle + i_pulse), -i_idle, -i_idle, -i_idle], n_cyc)
+    t = np.column_stack([n * T, n * T + e, n * T + 3 * e, n * T + 2 * e + tau_r,
+                         n * T + 3 * e + tau_r, n * T + T / 2, n * T + T / 2 + e]).ravel()
+    clk = np.tile([0.0, vsup, vsup, vsup, vsup, vsup, 0.0], n_cyc)
+    spk = np.column_stack([prev[n], prev[n], state[n], state[n], state[n], state[n], state[n]]).ravel()
+    rst = np.column_stack([prev[n], prev[n], np.maximum(prev[n], state[n]), np.maximum(prev[n], state[n]),
+                           state[n], state[n], state[n]]).ravel()
+    und = np.column_stack([np.zeros(n_cyc), np.zeros(n_cyc)] + [under[n]] * 5).ravel()
+    vint = np.column_stack([side(state[n])] * 5 + [side(nxt[n])] * 2).ravel()
+    isup = np.tile([-i_idle, -(i_idle + i_pulse), -i_idle, -i_idle, -i_idle, -i_idle, -i_idle], n_cyc)
     t = np.append(t, n_cyc * T)
     clk = np.append(clk, 0.0)
-    spk = np.append(spk, state[n_cyc] * high)
+    spk = np.append(spk, state[n_cyc])
+    rst = np.append(rst, state[n_cyc])
+    und = np.append(und, 0.0)
+    vint = np.append(vint, side(state[n_cyc]))
     isup = np.append(isup, -i_idle)
     cols = {
         "time": t,
         "clk": clk,
-        "spike": spk,
+        "spike": spk * high,
         "fast": np.full(t.shape, vsup if fast else 0.0),
         "isup": isup,
         "sig": AMP * np.sin(2 * np.pi * f * t),
         "vsup": np.full(t.shape, vsup),
+        "under": und * vsup,
+        "vint": vint,
+        "vth": np.full(t.shape, VTH),
+        "fire": spk * vsup,
+        "rst": rst * vsup,
     }
     t0, t1 = 0.5 / f, 1.5 / f
     truth = {
@@ -85,6 +112,8 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
         # 500 whole triangles of area i_pulse * 3e / 2 in the central period
         "power_nw": vsup * (i_idle + i_pulse * 1.5 * e / T) * 1e9,
         "spikes_per_period": int(np.count_nonzero((k * T >= t0) & (k * T < t1))),
+        "tau_r_us": tau_r * 1e6,
+        "false_under": sum(1 for u in under_edges if k.size and u >= k[0]),
     }
     return cols, truth
 
@@ -122,6 +151,142 @@ def ota_cubic_truth(vos=OTA_VOS, a=OTA_A, g=OTA_G):
         "hd3_dbc": 20 * np.log10(h3 / h1),
         "offset_mv": vos * 1e3,
     }
+
+
+# ---------------------------------------------------------------- overrange bench
+
+OVR_K = {False: 500.0, True: 5000.0}   # gm / C_int, V/(V s): 10 nS or 100 nS on 20 pF
+OVR_VRST, OVR_VTH = 0.6, 0.9
+OVR_FLOOR = 0.05        # V: where VINT stops in the overload (the OTA saturates)
+OVR_SKEW = 0.025        # V: UNDER at VINT < VRST - skew
+OVR_CYCLES = (200, 300, 440)   # overload from, to; record end (cycles), as the bench
+OVR_LEVEL = -0.4        # V, the overload
+
+
+def overrange_record(fast=False, vsup=1.8, under_flag=True, skew=OVR_SKEW, under_phase="fall",
+                     under_at_reset=False, shift_spike=None, overloads=1, cycles=OVR_CYCLES):
+    """Columns of an overrange-bench record from an ideal clocked IF whose
+    integrator stops at OVR_FLOOR, and its truth.
+
+    The input: 100 mV sine of period 200 T; OVR_LEVEL from cycles[0] to
+    cycles[1] (T/10 edges); the record ends at cycles[2]. The integrator sees
+    the recorded sig (linear between samples) lagged by tau_g, with the
+    pedestal PEDESTAL, in steps of T/40; a spike resets it to VRST until
+    (k + 1) T + tau_r. UNDER is high for the cycle of each edge with
+    VINT < VRST - skew. Options plant faults: no UNDER (under_flag=False),
+    UNDER only around the rising edge (under_phase="rise"), UNDER also at the
+    edge after each spike (under_at_reset), spike i moved by shift_spike =
+    (i, cycles) after the simulation, a second overload (overloads=2).
+    Grid a cycle: nT, nT+e (clock up), nT+3e (outputs change), nT+T/4,
+    nT+T/2, nT+T/2+e (clock down), nT+3T/4; and the overload's edges.
+    """
+    mode = mode_for(fast)
+    T = mode.T
+    c_on, c_off, n_cyc = cycles
+    f = 1.0 / (200 * T)
+    e = 2e-5 * T
+    tedge = T / 10
+    spans = [(c_on * T, c_off * T)]
+    if overloads == 2:
+        spans.append(((c_off + 40) * T, (c_off + 50) * T))
+
+    def gate(t):
+        g = np.zeros_like(t)
+        for a, b in spans:
+            g = np.maximum(g, np.clip((t - a) / tedge, 0, 1) * np.clip((b + tedge - t) / tedge, 0, 1))
+        return g
+
+    n = np.arange(n_cyc)
+    t = np.column_stack([n * T, n * T + e, n * T + 3 * e, n * T + T / 4, n * T + T / 2,
+                         n * T + T / 2 + e, n * T + 3 * T / 4]).ravel()
+    extra = [x for a, b in spans for x in (a, a + tedge, b, b + tedge)]
+    t = np.unique(np.concatenate([t, extra, [n_cyc * T]]))
+    g = gate(t)
+    sig = (1 - g) * AMP * np.sin(2 * np.pi * f * t) + g * OVR_LEVEL
+
+    # primitive of the piecewise-linear sig, lagged by tau_g
+    prim = np.concatenate([[0.0], np.cumsum(0.5 * (sig[1:] + sig[:-1]) * np.diff(t))])
+
+    def x_int(a, b):
+        def at(x):
+            x = x - mode.tau_g
+            if x <= t[0]:
+                return sig[0] * (x - t[0])
+            i = min(np.searchsorted(t, x, side="right") - 1, t.size - 2)
+            dx = x - t[i]
+            return prim[i] + sig[i] * dx + 0.5 * (sig[i + 1] - sig[i]) / (t[i + 1] - t[i]) * dx * dx
+        return at(b) - at(a)
+
+    k_gain = OVR_K[fast]
+    v_edge = np.zeros(n_cyc)
+    spikes, unders = [], []
+    v, t_free = OVR_VTH + 0.05, 0.0        # starts above VTH: a spike at edge 0
+    sub = T / 40
+    for k in range(n_cyc):
+        v_edge[k] = v
+        if v > OVR_VTH:
+            spikes.append(k)
+            v, t_free = OVR_VRST, (k + 1) * T + mode.tau_r
+        elif v < OVR_VRST - skew:
+            unders.append(k)
+        s = max(k * T, t_free)
+        while s < (k + 1) * T - 1e-15 * T:
+            u = min(s + sub, (k + 1) * T)
+            v = max(OVR_FLOOR, v + k_gain * (PEDESTAL * (u - s) + x_int(s, u)))
+            s = u
+    k = np.array(spikes)
+    if shift_spike is not None:
+        i, dk = shift_spike
+        k[i] += dk
+    state = np.zeros(n_cyc + 1)
+    state[k[k <= n_cyc]] = 1.0
+    flag = np.zeros(n_cyc + 1)
+    if under_flag:
+        flag[np.array(unders, dtype=int)] = 1.0
+    if under_at_reset:
+        flag[k[k + 1 < n_cyc] + 1] = 1.0
+
+    def level(st, tt):
+        # the cycle's state from nT + 3e, the last cycle's before it
+        c = np.floor(tt / T + 1e-9).astype(int)
+        frac = tt - c * T
+        cur = st[np.clip(c, 0, n_cyc)]
+        prev = np.where(c > 0, st[np.clip(c - 1, 0, n_cyc)], 0.0)
+        return np.where(frac >= 3 * e - 1e-18, cur, prev)
+
+    phase = np.mod(t / T + 1e-9, 1.0) - 1e-9     # rounding: nT and nT + T/2 exactly
+    clk = np.where((phase > 1e-9) & (phase <= 0.5 + 1e-9), vsup, 0.0)
+    spk = level(state, t) * vsup
+    und = level(flag, t) * vsup
+    if under_phase == "rise":
+        # high only in [nT - T/8, nT + T/8]: low at every falling edge
+        near = (phase < 0.125) | (phase > 0.875)
+        c = np.round(t / T).astype(int)
+        und = np.where(near, flag[np.clip(c, 0, n_cyc)] * vsup, 0.0)
+    # VINT: the edge value at nT, and VRST after a spike's edge, linear between
+    vint = np.interp(t, np.arange(n_cyc) * T, v_edge)
+    cols = {
+        "time": t, "clk": clk, "spike": spk, "under": und, "sig": sig, "vint": vint,
+        "vth": np.full(t.shape, OVR_VTH), "vrst": np.full(t.shape, OVR_VRST),
+        "fast": np.full(t.shape, vsup if fast else 0.0), "vsup": np.full(t.shape, vsup),
+    }
+    t_off = c_off * T + tedge * (1 - (-0.25) / OVR_LEVEL)  # sig back above -0.25 V
+    k_off = int(np.ceil(t_off / T))
+    post = k[k * T > (spans[-1][1] + tedge)]
+    edge_ok = np.arange(1, n_cyc)            # edge 0 lies before the first sample
+    low = v_edge[edge_ok] < OVR_VRST - 0.05
+    truth = {
+        "mode": mode,
+        "k": k,
+        "k_under": np.array(unders, dtype=int),
+        "edges_below_50mv": int(np.count_nonzero(low)),
+        "edges_below_skew_not_50mv": int(np.count_nonzero(low & ~(v_edge[edge_ok] < OVR_VRST - skew))),
+        "post_spikes": post,
+        "k_off": k_off,
+        # first good unmarked window after the overload: the second spike after it
+        "recovery_cycles": int(post[1] - k_off) if post.size > 1 else None,
+    }
+    return cols, truth
 
 
 def _write_text(name, filename, lines):

@@ -1,0 +1,51 @@
+"""Overrange bench post script (R6): UNDER against VINT, and the windows
+that UNDER did not mark against the pedestal and threshold fitted before the
+overload (recon/overrange.py).
+
+Reads $SIGNOFF_DIR/overrange.dat (wrdata: time clk spike under sig vint vth
+vrst fast vsup). Prints under_missed, under_false, fit_windows,
+marked_windows, unmarked_wrong_windows, then recovery_cycles; exits non-zero
+on any failure, and when no good unmarked window follows the overload (then
+it prints no recovery_cycles).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+import numpy as np  # noqa: E402
+
+from recon import mode_for  # noqa: E402
+from recon.measure import read_wrdata  # noqa: E402
+from recon.overrange import overrange_figures  # noqa: E402
+
+COLUMNS = ["time", "clk", "spike", "under", "sig", "vint", "vrst", "fast", "vsup"]
+ORDER = ["under_missed", "under_false", "fit_windows", "marked_windows", "unmarked_wrong_windows"]
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise ValueError("SIGNOFF_DIR not set")
+    d = read_wrdata(os.path.join(run_dir, "overrange.dat"), COLUMNS)
+    above = d["fast"] > 0.5 * d["vsup"]
+    if not (np.all(above) or not np.any(above)):
+        raise ValueError("FAST pin changes during the record")
+    mode = mode_for(bool(above[0]))
+    fig = overrange_figures(d["time"], d["clk"], d["spike"], d["under"], d["sig"], d["vint"],
+                            d["vrst"], d["vsup"], mode)
+    for name in ORDER:
+        print(f"{name} = {fig[name]}")
+    sys.stdout.flush()
+    if fig["recovery_cycles"] is None:
+        raise ValueError("no unmarked window after the overload meets the threshold")
+    print(f"recovery_cycles = {fig['recovery_cycles']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as exc:
+        print(f"overrange_post: {exc}", file=sys.stderr)
+        sys.exit(1)
