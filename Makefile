@@ -2,6 +2,7 @@
 #   make run     the main bench at typical, slow mode: prints SER and power
 #   make test    unit tests, then signoff on every configuration, then the open items
 #   make curve   the ideal clocked IF's SER against spikes a period (docs/)
+#   make crossings  the blocks' shortest benches at the range's crossings (docs/, outside CI)
 #   make sim BENCH=ota_dc CORNER=ss_cold FAST=1   one bench at one corner
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -14,7 +15,7 @@ FAST ?= 0
 # one run folder a run: benches at other corners or by other workers never share it
 OUT ?= build/sim/$(BENCH)-$(CORNER)-fast$(FAST)
 
-.PHONY: venv run test unit signoff pending curve sim clean
+.PHONY: venv run test unit signoff pending curve sim crossings clean layout layout-png
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -47,5 +48,27 @@ test: unit signoff pending
 curve: venv
 	$(VENV)/bin/python scripts/ideal_clocked_ser.py
 
+# outside CI: ota_dc, comp, delay and runt at the four crossing corners
+crossings: venv
+	$(VENV)/bin/python scripts/crossings.py
+
 clean:
 	rm -rf build $(VENV)
+
+# the drawn OTA: build/layout/ifm_ota.mag and .gds from layout/ifm_ota.tcl
+# (Magic on the kit's device generators); fails on any Magic error
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/ifm_ota.mag build/layout/ifm_ota.gds
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/ifm_ota.tcl </dev/null \
+	  >build/layout/ifm_ota.log 2>&1 || { tail -20 build/layout/ifm_ota.log; exit 1; }
+	@if grep -iE 'error|must be at least|^DRC:' build/layout/ifm_ota.log | grep -v 'No errors found'; then exit 1; fi
+	@grep -q '^ifm_ota: DRC clean' build/layout/ifm_ota.log || { tail -20 build/layout/ifm_ota.log; exit 1; }
+	@test -s build/layout/ifm_ota.gds && test -s build/layout/ifm_ota.mag
+	@grep '^ifm_ota: ' build/layout/ifm_ota.log
+
+# docs/ifm_ota-layout.png from the built GDS (needs the klayout module)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ifm_ota.gds docs/ifm_ota-layout.png

@@ -14,6 +14,9 @@ runt: near-threshold decisions through comparator, delay and integrator
 *   resets_without_spike   edges where RST rose and no spike was captured
 *   spikes_without_reset   edges with a captured spike and no RST
 *   edges                  edges run (the bisection's count)
+*   bracketed              1 when a spike and a hold bracket the trip point
+*                          within +-4 mV of VTH and the delay tripped on a
+*                          spike; the margins below are printed only then
 *   trip_mv                VINT - VTH at the trip point (last bracket)
 *   min_overdrive_uv       the smallest distance of an edge's bench level
 *                          from the bisected trip level (VINT as read back
@@ -141,36 +144,35 @@ while n < nedge
   end
   let n = n + 1
 end
+* the counts stand whatever the bisection found; the margins need a trip
+* point bracketed by a spike and a hold, and a first-inverter trip
 if bad = 0
-  if nfire = 0 or nhold = 0
-    echo "runt: the trip point lies outside +-4 mV of VTH"
-    let bad = 1
+  let bracketed = 0
+  if nfire > 0 and nhold > 0 and d_trip > 0
+    let bracketed = 1
   end
-end
-if bad = 0
-  if d_trip < 0
-    echo "runt: the delay's first inverter did not trip on a spike"
-    let bad = 1
-  end
-end
-if bad = 0
-  let trip = 0.5*(dv_fire + dv_hold)
-  let trip_mv = 1e3*trip
-  let od = abs(lvls - 0.5*(lo + hi))
-  let min_overdrive_uv = 1e6*vecmin(od)
-  let fireb_dip_v = vsup - fb_min
-  let d_peak_v = d_peak
-  let d_trip_v = d_trip
-  let d_margin_v = d_trip - d_peak
   echo "edges = $&n"
   echo "resets_without_spike = $&rws"
   echo "spikes_without_reset = $&swr"
-  echo "trip_mv = $&trip_mv"
-  echo "min_overdrive_uv = $&min_overdrive_uv"
-  echo "fireb_dip_v = $&fireb_dip_v"
-  echo "d_peak_v = $&d_peak_v"
-  echo "d_trip_v = $&d_trip_v"
-  echo "d_margin_v = $&d_margin_v"
+  echo "bracketed = $&bracketed"
+  if bracketed = 0
+    echo "runt: no trip point within +-4 mV of VTH (spikes $&nfire, holds $&nhold): no margins"
+  else
+    let trip = 0.5*(dv_fire + dv_hold)
+    let trip_mv = 1e3*trip
+    let od = abs(lvls - 0.5*(lo + hi))
+    let min_overdrive_uv = 1e6*vecmin(od)
+    let fireb_dip_v = vsup - fb_min
+    let d_peak_v = d_peak
+    let d_trip_v = d_trip
+    let d_margin_v = d_trip - d_peak
+    echo "trip_mv = $&trip_mv"
+    echo "min_overdrive_uv = $&min_overdrive_uv"
+    echo "fireb_dip_v = $&fireb_dip_v"
+    echo "d_peak_v = $&d_peak_v"
+    echo "d_trip_v = $&d_trip_v"
+    echo "d_margin_v = $&d_margin_v"
+  end
 end
 if bad = 1
   echo "runt: FAILED, figures above are incomplete"

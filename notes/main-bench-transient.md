@@ -15,10 +15,10 @@ default, so two time points 0.1 ns apart near 10 ms print alike. (3) About
 170 time points a clock cycle at reltol = 1e-4: each edge resolves the
 strong-arm latch, the SR latch, the kit buffers and the delay's snap stage.
 
-**Fix.** (1) The main bench sets reltol = 1e-4 and method = gear. The comp
-bench shows that at 1e-4 a decision on an input within a few mV of the
-threshold can follow the solver's time grid rather than the input
-(comp-slow-tail.md), so the main bench's SER carries that numerical error
-too; the comp bench itself runs at 1e-5. (2) `set numdgt=15` before wrdata.
+**Fix.** (1) The main bench sets reltol = 1e-4 and method = gear, and since
+then trtol = 1 as well: at the default trtol some decisions still followed
+the solver's time grid rather than the input (main-bench-decisions.md); the
+post script now counts them (bad_decisions, held at 0). (2) `set numdgt=15` before wrdata.
 (3) Open: listed in signoff/pending; tstep, tmax, KLU and looser absolute
-tolerances changed the run time by less than 30% or broke decisions.
+tolerances changed the run time by less than 30% or broke decisions. With
+trtol = 1 a run takes 7.8 minutes at tt, slow mode.
