@@ -33,7 +33,7 @@ sim: venv
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@rc=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$cfg"; \
@@ -56,15 +56,16 @@ clean:
 	rm -rf build $(VENV)
 
 # the drawn OTA: build/layout/ifm_ota.mag and .gds from layout/ifm_ota.tcl
-# (Magic on the kit's device generators); fails on any Magic error
+# (Magic on the kit's device generators); fails on any Magic error. DRC and
+# LVS are signoff's: signoff/ifm_ota.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/ifm_ota.mag build/layout/ifm_ota.gds
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/ifm_ota.tcl </dev/null \
 	  >build/layout/ifm_ota.log 2>&1 || { tail -20 build/layout/ifm_ota.log; exit 1; }
-	@if grep -iE 'error|must be at least|^DRC:' build/layout/ifm_ota.log | grep -v 'No errors found'; then exit 1; fi
-	@grep -q '^ifm_ota: DRC clean' build/layout/ifm_ota.log || { tail -20 build/layout/ifm_ota.log; exit 1; }
+	@if grep -iE 'error|must be at least' build/layout/ifm_ota.log; then exit 1; fi
+	@grep -q '^ifm_ota: written' build/layout/ifm_ota.log || { tail -20 build/layout/ifm_ota.log; exit 1; }
 	@test -s build/layout/ifm_ota.gds && test -s build/layout/ifm_ota.mag
 	@grep '^ifm_ota: ' build/layout/ifm_ota.log
 

@@ -25,10 +25,11 @@ let iout = i(vout)
 let vid = v(vdiff)
 wrdata ota_dc.dat vid iout
 let ip = i(vped)
-meas dc iped_na find ip when v-sweep=0
-let ipn = iped_na*1e9
+* each figure printed once, under one name and unit
+meas dc iped_a find ip when v-sweep=0
+let ipn = iped_a*1e9
 echo "iped_na = $&ipn"
-meas dc vtail_c find v(xdut.tc) when v-sweep=0
-echo "vtail_c = $&vtail_c"
+meas dc vtc find v(xdut.tc) when v-sweep=0
+echo "vtail_c = $&vtc"
 .endc
 .end

@@ -34,8 +34,11 @@ BAND_OVER_SIGNAL = 1.05
 SLOW = Mode(
     name="slow",
     T=100e-6,
-    tau_r=10e-6,
-    tau_g=83e-6,  # ota_ac at tt, slow mode, schematic: 82.8 us
+    # main at tt, slow mode (make sim BENCH=main CORNER=tt FAST=0, schematic,
+    # 2026-12-24): FIRE falling to RST falling, 9.43 us mean (9.27-9.67 us)
+    tau_r=9.4e-6,
+    # ota_ac at tt, slow mode, extracted OTA (2026-12-24): 71.2 us
+    tau_g=71e-6,
     f_sig=20.0,
     band=BAND_OVER_SIGNAL * 20.0,
 )
@@ -43,8 +46,10 @@ SLOW = Mode(
 FAST = Mode(
     name="fast",
     T=10e-6,
-    tau_r=1e-6,
-    tau_g=14e-6,  # ota_ac at tt, fast mode, schematic: 14.25 us
+    # main at tt, fast mode (schematic, 2026-12-24): 1.136 us mean (1.08-1.14 us)
+    tau_r=1.14e-6,
+    # ota_ac at tt, fast mode, extracted OTA (2026-12-24): 13.0 us
+    tau_g=13e-6,
     f_sig=200.0,
     band=BAND_OVER_SIGNAL * 200.0,
 )

@@ -127,7 +127,10 @@ def test_clocked_if_scores_as_the_budget_says():
 
 
 def test_modes_scale_by_ten():
-    assert FAST.T == pytest.approx(SLOW.T / 10) and FAST.tau_r == pytest.approx(SLOW.tau_r / 10)
+    assert FAST.T == pytest.approx(SLOW.T / 10)
+    # tau_r is each mode's measured delay: within 0.05 T to 0.15 T (R1)
+    for m in (SLOW, FAST):
+        assert 0.05 * m.T <= m.tau_r <= 0.15 * m.T
     assert FAST.f_sig == pytest.approx(10 * SLOW.f_sig) and FAST.band == pytest.approx(10 * SLOW.band)
     for m in (SLOW, FAST):
         assert m.f_sig < m.band < 1.25 * m.f_sig
