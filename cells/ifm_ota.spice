@@ -1,5 +1,6 @@
 * ifm_ota: weak-inversion multi-tanh triplet OTA with composite-transistor
 * degeneration, the transconductor of appifm's gm-C integrator.
+* Netlist frozen for layout.
 *
 * OUT   sources gm (INP - INN) into the integrating node (positive for INP > INN).
 * IPED  sources the pedestal 1.1 I_u into the same node: the firing rate stays
@@ -13,20 +14,22 @@
 * inversion with the body at VSS, so I ~ exp(V_in / (n D U_T)) with D = 1 + n
 * (about 2.2): an exact exponential, only slower, so every pair stays a tanh.
 * Scaling a whole composite by K moves its pair by n D U_T ln K.
-* Triplet: outer pairs K:1 and 1:K with K = 14, tails I_to = 0.6 I_u; centre
-* pair 1:1 with tail 0.75 I_to = 0.45 I_u. With x = V / (2 n D U_T), the sum
-* 0.75 tanh(x) + tanh(x - a) + tanh(x + a), a = ln(K)/2, keeps gm within 1.5%
-* out to |x| = 1.4, which is +-190 mV at 27 C and +-170 mV at 0 C; equal tails
-* (the textbook triplet) reach only |x| = 0.58. gm(0) = (0.75 + 2 sech^2 a) I_to /
-* (2 n D U_T), about 10 nS at I_u = 2 nA.
-* PMOS diodes sum the pairs' drains (I+ on sp, I- on sn); I+ is copied to OUT;
+* Triplet: outer pairs K:1 and 1:K units with K = 16, tails I_to = 0.6 I_u;
+* centre pair 2:2 units (ratio 1:1) with tail 0.75 I_to = 0.45 I_u. With
+* x = V / (2 n D U_T), the sum 0.75 tanh(x) + tanh(x - a) + tanh(x + a),
+* a = ln(K)/2, keeps gm within 2.3% out to |x| = 1.4 and within 5% out to
+* |x| = 1.5, about +-200 mV at 27 C and +-185 mV at 0 C; equal tails (the
+* textbook triplet) stay within 5% only to |x| = 0.5. gm(0) =
+* (0.75 + 2 sech^2 a) I_to / (2 n D U_T) = 1.19 I_to / (2 n D U_T), about
+* 10.5 nS at I_u = 2 nA.
+* PMOS diodes sum the pairs' drains (I+ on sp, I- on sn). I+ is copied to OUT;
 * I- is copied into a cascoded NMOS mirror and sunk from OUT. Both PMOS copies
-* see the same drain voltage (OUT and nc both sit near 0.7 V), and the NMOS
-* cascode gives the output copy its diode's drain voltage: the weak-inversion
-* DIBL error cancels instead of showing as a systematic offset.
+* are cascoded (gates on pu), so their drains (qo, qm) sit at the same voltage
+* whatever OUT and nc do; the NMOS cascode gives the output copy its diode's
+* drain voltage. The weak-inversion DIBL error of each mirror is then a gain
+* error common to I+ and I-, not a systematic offset.
 *
-* All devices in weak inversion (IC < 0.1) in both modes.
-
+* All devices in weak inversion in both modes.
 .subckt ifm_ota VDD VSS INP INN OUT IPED IDLY IBIAS FAST
 
 * ---- composite input units (repeated, never m=: each draws its own mismatch)
@@ -73,25 +76,34 @@ Xb_n15 sn INN tb VSS ifm_ota_cunit
 Xb_n16 sn INN tb VSS ifm_ota_cunit
 
 * ---- tails (copies of the 100 um reference at L = 20, IC < 0.01 at 12 nA).
-* Outer tails 1,200 um2: their static currents, 0.87 I_to each, cancel at OUT,
-* so 1% tail mismatch is about 1 mV of offset.
+* Outer tails 1,200 um2: their static currents, tanh(a) I_to = 0.88 I_to each,
+* cancel at OUT, so 1% tail mismatch is about 1 mV of offset.
 XMtc tc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=20 ad=13.05 as=13.05 pd=90.58 ps=90.58
 XMta ta IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMtb tb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * ---- summing mirrors: I_side = 1.65 nA (slow) / 16.5 nA (fast). W/L 8 keeps
 * IC < 0.03 at 16.5 nA; 800 um2 trades offset (mirror error x I_side/gm =
-* 0.165 V x error) against the pole C_gb/gm (group delay, R4)
+* 0.16 V x error) against the pole C_gb/gm (group delay, R4)
 XMpp sp sp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMpo qo sp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMpn sn sn VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMpm qm sn VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* cascodes of the two copies, lvt, gates on pu (VDD less one PMOS unit's V_SG):
+* the copies' drains sit 0.35-0.55 V below VDD, saturated, and OUT may rise to
+* VDD - 0.5 V (1.1 V at ss_cold). Small (W/L 4): they add about 0.4 us of
+* group delay in fast mode
 XMco OUT pu qo VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcm nc pu qm VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascoded NMOS turn-around of I-: the mirror pair is regular-Vt, whose
+* mismatch is 0.6 of lvt's for the same area; 500 um2 at W/L 5 (IC < 0.01 at
+* 16.5 nA): its gate is the slowest pole of the I- path, so no larger
+* (group delay). Cascodes lvt and short, for headroom: OUT holds its current
+* from 0.55 V to 1.1 V at ss_cold
 XMnk nc nc nm VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMnm nm nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+XMnm nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMoc OUT nc no VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMno no nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+XMno no nm VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * ---- bias: IBIAS into the reference diode. Slow: 10 + 90 um of width conduct
 * (I_u = IBIAS on a 100 um copy); fast: the 90 um section is switched out (1:10).
@@ -108,9 +120,9 @@ XMun pu IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 p
 * W 3-5 um and L 8-20 um; 0.17 V or more below threshold at 2 nA a unit).
 * The pedestal and IDLY are whole units of the same device: in weak inversion
 * a width ratio across the model bins is no current ratio. 40 um2 a unit:
-* about 3% current sigma for the single IDLY unit. I_u itself reads 7-14%
-* above IBIAS here (XMun's drain sits 0.4-1.1 V above its diode's): a gain
-* for the pedestal, tau_r that much short.
+* about 2% current sigma for the single IDLY unit. I_u itself reads 7-14%
+* above IBIAS here (XMun's drain sits 0.3-1.1 V above its diode's): a gain
+* for the pedestal, tau_r that much short. pu also biases the output cascodes.
 XMup0 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMup1 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMup2 pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -136,20 +148,7 @@ XMped10 IPED pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58
 * delay bias 0.1 I_u: 1 unit
 XMdly IDLY pu VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- estimated wire loads
-Cw_sp sp VSS 20f
-Cw_sn sn VSS 20f
-Cw_nc nc VSS 10f
-Cw_qo qo VSS 5f
-Cw_qm qm VSS 5f
-Cw_out OUT VSS 10f
-Cw_inp INP VSS 20f
-Cw_inn INN VSS 20f
-Cw_tc tc VSS 10f
-Cw_ta ta VSS 10f
-Cw_tb tb VSS 10f
-Cw_ib IBIAS VSS 20f
-Cw_pu pu VSS 5f
+* ---- drawn (layout/ifm_ota.tcl): its wiring comes from extraction
 .ends ifm_ota
 
 * Composite input unit: input transistor over a diode, body at VSS:

@@ -9,14 +9,16 @@ mode and +16 mV in fast mode.
 few hundred mV. The I+ copy drove OUT (0.75 V) while the I- copy drove the
 NMOS diode (0.35 V), and the NMOS copy at OUT saw 0.4 V more than its diode:
 the two paths had different gains, and the OTA's large I_side / gm
-(0.165 V) turns a few % of current into mV.
+(0.16 V) turns a few % of current into mV.
 
-**Fix.** A cascoded NMOS turn-around (its output copy sees its diode's drain
-voltage) and a level diode that lifts the PMOS I- copy's drain near the mean
-VINT, so both PMOS copies see the same drain voltage. Result, ota_dc at tt:
--1.4 mV (slow), -5.6 mV (fast); the diode stack rises with the tenfold current
-of fast mode, so the fast-mode level overshoots.
+**First fix (attempts 1-3).** A cascoded NMOS turn-around and a level-diode
+stack that lifted the I- copy's drain near the mean VINT: -1.4 mV (slow),
+-5.6 mV (fast), since the stack rose with fast mode's tenfold current; with
+mismatch the row missed (8.15 / 11.9 mV).
 
-**Open.** The fast-mode systematic offset and the mismatch sigma (2.5 mV at
-tt, slow mode, 30 seeds) leave the ota_offset row just missed
-(|mean| + 3 sigma = 8.15 mV in slow mode). Recorded in signoff/pending.
+**Fix (attempt 4).** Both PMOS copies cascoded from pu, so their drains sit at
+the same voltage whatever OUT and the diode stack do; the NMOS turn-around's
+mirror pair regular-Vt for less mismatch. Systematic offset +0.14 / +0.02 mV
+at tt (slow / fast), within 0.3 mV at every corner; 30 seeds at tt:
+|mean| + 3 sigma 6.86 / 6.10 mV (limit 8). notes/attempts/ota_offset-4.md
+has the runs.
