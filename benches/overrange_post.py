@@ -3,10 +3,11 @@ that UNDER did not mark against the pedestal and threshold fitted before the
 overload (recon/overrange.py).
 
 Reads $SIGNOFF_DIR/overrange.dat (wrdata: time clk spike under sig vint vth
-vrst fast vsup). Prints under_missed, under_false, fit_windows,
-marked_windows, unmarked_wrong_windows, then recovery_cycles; exits non-zero
-on any failure, and when no good unmarked window follows the overload (then
-it prints no recovery_cycles).
+vrst fast vsup). Prints under_missed, under_false, bad_decisions and
+decisions_judged (the main comparator's decisions, read on SPIKE, against
+VINT - VTH), fit_windows, marked_windows, unmarked_wrong_windows, then
+recovery_cycles; exits non-zero on any failure, and when no good unmarked
+window follows the overload (then it prints no recovery_cycles).
 """
 
 import os
@@ -17,11 +18,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 from recon import mode_for  # noqa: E402
-from recon.measure import read_wrdata  # noqa: E402
-from recon.overrange import overrange_figures  # noqa: E402
+from recon.measure import bad_decisions, read_wrdata  # noqa: E402
+from recon.overrange import under_figures, window_figures  # noqa: E402
 
-COLUMNS = ["time", "clk", "spike", "under", "sig", "vint", "vrst", "fast", "vsup"]
-ORDER = ["under_missed", "under_false", "fit_windows", "marked_windows", "unmarked_wrong_windows"]
+COLUMNS = ["time", "clk", "spike", "under", "sig", "vint", "vth", "vrst", "fast", "vsup"]
 
 
 def main():
@@ -33,9 +33,15 @@ def main():
     if not (np.all(above) or not np.any(above)):
         raise ValueError("FAST pin changes during the record")
     mode = mode_for(bool(above[0]))
-    fig = overrange_figures(d["time"], d["clk"], d["spike"], d["under"], d["sig"], d["vint"],
-                            d["vrst"], d["vsup"], mode)
-    for name in ORDER:
+    fig = under_figures(d["time"], d["clk"], d["under"], d["vint"], d["vrst"], d["vsup"], mode.T)
+    for name in ["under_missed", "under_false"]:
+        print(f"{name} = {fig[name]}")
+    bad, judged = bad_decisions(d["time"], d["clk"], d["spike"], d["vint"], d["vth"], d["vsup"])
+    print(f"bad_decisions = {bad}")
+    print(f"decisions_judged = {judged}")
+    sys.stdout.flush()
+    fig = window_figures(d["time"], d["clk"], d["spike"], d["under"], d["sig"], d["vsup"], mode)
+    for name in ["fit_windows", "marked_windows", "unmarked_wrong_windows"]:
         print(f"{name} = {fig[name]}")
     sys.stdout.flush()
     if fig["recovery_cycles"] is None:

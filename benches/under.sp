@@ -13,7 +13,9 @@ under bench: ifm_under trip point (built-in skew), decision delay and energy
 *   energy_fj     supply energy a decision with the CLK pin's charge, over 5
 *                 cycles of UNDER low (normal operation)
 .param fast=0
-.param T={100u - 90u*fast}
+* mode: 0 slow (10 kHz clock), 1 fast (100 kHz)
+.param mode={fast}
+.param T={100u - 90u*mode}
 * runs 1a, 1b: INN from vrst + rc + span0 down by span over nramp cycles
 .param rc=0
 .param span0=5m

@@ -4,7 +4,9 @@
 * input pair: FIRE high when INP > INN + skew at the last rising CLK edge,
 * FIREB its complement. The skew comes from a 1:2 current ratio of repeated
 * identical units, INN's side the stronger: about n U_T ln 2 = 21-27 mV over
-* 0-70 C in weak inversion.
+* 0-70 C in weak inversion; the under bench finds -23.6 mV at ss_cold,
+* -27.2 mV at tt and -32.6 mV at ff_hot (VINT - VRST), where the pair nears
+* moderate inversion; over 10 mismatch seeds at tt -26.4 mV mean, 1.8 mV sigma.
 * Use: INP = VRST (0.6 V), INN = VINT; FIRE when VINT < VRST - skew.
 * At 0.6 V on the gates the pair works in weak to moderate inversion (the
 * tail node falls to about 0 V), hence units of W/L about 1.
@@ -24,7 +26,8 @@ XMtail tsw CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * VSS: the same drain capacitance on dp as on dn, so the skew is the current
 * ratio alone), INN side 4 units. Offset sigma 11 mV um x
 * sqrt(1/4.5 + 1/9) um^-1 = 6.4 mV by the design rule, so 25 mV is about
-* 4 sigma
+* 4 sigma. Smaller units (W 1.2 / L 1.2) saved 15% of the energy but moved
+* the skew to -36 mV at ff_hot
 XMinp1 dp INP tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMinp2 dp INP tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMdum1 dp VSS tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -16,36 +16,31 @@ least squares to
     P (b_i - a_i) + integral of sig over [a_i, b_i] = theta,
 
 and a window misses when its left side differs from theta by more than one
-clock cycle's worth of pedestal, P T.
+clock cycle's worth of input at its end, (P + sig(b_i)) T: its end is off by
+more than one cycle (the clock alone puts it within half a cycle).
 
 Figures:
     under_missed            edges with VINT < VRST - 50 mV and no UNDER
     under_false             edges with UNDER and VINT at or above VRST
     unmarked_wrong_windows  unmarked windows that miss
-    recovery_cycles         cycles from the end of the overload to the spike
-                            that closes the first unmarked window after it
-                            that does not miss (the tag's first good word)
+    recovery_cycles         cycles from the first clock edge after the
+                            overload (sig back above -0.25 V) to the spike
+                            that closes the first unmarked window starting
+                            after it that does not miss (the tag's first
+                            good word)
     fit_windows             clean windows before the overload in the fit
     marked_windows          windows that UNDER marked
 """
 
 import numpy as np
 
-from .measure import _series, falling_edges, spike_indices
+from .measure import _series, rising_edges, spike_indices
 from .windows import windows_from_edges
 
 OVERLOAD_LEVEL = -0.25   # V: the overload is where sig lies below this (sine: +-0.1 V)
 MISSED_BELOW = 0.05      # V below VRST: UNDER must be high there
 SAMPLE_LEAD = 5e-9       # s before the rising CLK edge at which VINT is taken
 MIN_FIT_WINDOWS = 3      # two unknowns and one more to check them
-
-
-def rising_edges(t, v, level):
-    """Times where v rises through level (linear interpolation)."""
-    t, v, level = _series(t, v, level)
-    d = v - level
-    i = np.flatnonzero((d[:-1] < 0) & (d[1:] >= 0))
-    return t[i] + (t[i + 1] - t[i]) * d[i] / (d[i] - d[i + 1])
 
 
 def sampled_at_edges(t, clk, vsup, T, *signals):
@@ -131,24 +126,34 @@ def fit_pedestal_theta(length, integral):
     return p, theta
 
 
-def misses(length, integral, p, theta, T):
-    """Whether each window's P L + X differs from theta by more than P T."""
+def misses(length, integral, sig_end, p, theta, T):
+    """Whether each window's P L + X differs from theta by more than one
+    cycle's worth of input at its end, (P + sig_end) T; a window whose net
+    input at its end is not positive could not have ended there: it misses."""
+    rate = p + np.asarray(sig_end, dtype=float)
     err = p * np.asarray(length, dtype=float) + np.asarray(integral, dtype=float) - theta
-    return np.abs(err) > p * T
+    return (rate <= 0) | (np.abs(err) > rate * T)
 
 
-def overrange_figures(t, clk, spike, under, sig, vint, vrst, vsup, mode):
-    """The figures listed in the module's docstring, in that order (a dict).
-    recovery_cycles is None when no good unmarked window follows the
-    overload."""
-    T = mode.T
-    k_spike = spike_indices(t, clk, spike, vsup, T)
+def under_figures(t, clk, under, vint, vrst, vsup, T):
+    """under_missed and under_false (a dict), UNDER read at the falling edges
+    against VINT and VRST taken before the rising ones."""
     k_under = spike_indices(t, clk, under, vsup, T)
     k_edge, (v_int, v_rst) = sampled_at_edges(t, clk, vsup, T, vint, vrst)
     flagged = np.isin(k_edge, k_under)
-    under_missed = int(np.count_nonzero((v_int < v_rst - MISSED_BELOW) & ~flagged))
-    under_false = int(np.count_nonzero((v_int >= v_rst) & flagged))
+    return {
+        "under_missed": int(np.count_nonzero((v_int < v_rst - MISSED_BELOW) & ~flagged)),
+        "under_false": int(np.count_nonzero((v_int >= v_rst) & flagged)),
+    }
 
+
+def window_figures(t, clk, spike, under, sig, vsup, mode):
+    """fit_windows, marked_windows, unmarked_wrong_windows and
+    recovery_cycles (a dict); recovery_cycles is None when no good unmarked
+    window follows the overload."""
+    T = mode.T
+    k_spike = spike_indices(t, clk, spike, vsup, T)
+    k_under = spike_indices(t, clk, under, vsup, T)
     t_on, t_off = overload_span(t, sig)
     if k_spike.size < MIN_FIT_WINDOWS + 1:
         raise ValueError(f"{k_spike.size} spikes in the record")
@@ -163,16 +168,20 @@ def overrange_figures(t, clk, spike, under, sig, vint, vrst, vsup, mode):
     p, theta = fit_pedestal_theta(length[clean], integral[clean])
     judged = inside & ~marked
     wrong = np.zeros(length.shape, dtype=bool)
-    wrong[judged] = misses(length[judged], integral[judged], p, theta, T)
+    wrong[judged] = misses(length[judged], integral[judged], np.interp(end[judged], t, sig), p, theta, T)
 
     k_off = int(np.ceil(t_off / T))
     after = np.flatnonzero(judged & ~wrong & (start >= t_off))
-    recovery = int(k_spike[after[0] + 1] - k_off) if after.size else None
     return {
-        "under_missed": under_missed,
-        "under_false": under_false,
-        "unmarked_wrong_windows": int(np.count_nonzero(wrong)),
-        "recovery_cycles": recovery,
         "fit_windows": int(np.count_nonzero(clean)),
         "marked_windows": int(np.count_nonzero(marked)),
+        "unmarked_wrong_windows": int(np.count_nonzero(wrong)),
+        "recovery_cycles": int(k_spike[after[0] + 1] - k_off) if after.size else None,
     }
+
+
+def overrange_figures(t, clk, spike, under, sig, vint, vrst, vsup, mode):
+    """under_figures and window_figures together (a dict)."""
+    fig = under_figures(t, clk, under, vint, vrst, vsup, mode.T)
+    fig.update(window_figures(t, clk, spike, under, sig, vsup, mode))
+    return fig

@@ -32,14 +32,15 @@ def main():
     cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS),
            "--samples", "0", "-j", jobs, "--out", OUT]
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0:
+    # exit 1 with its table written: some row missed, which the document shows;
+    # anything else is a run that did not happen
+    if run.returncode not in (0, 1):
         sys.stderr.write(run.stdout + run.stderr)
         raise SystemExit(f"crossings: signoff sim exited {run.returncode}")
-    table = os.path.join(ROOT, OUT, "table.md")
+    table = os.path.join(ROOT, OUT, "spec", "table.md")
     if not os.path.isfile(table):
-        table = os.path.join(ROOT, OUT, "spec", "table.md")
-    if not os.path.isfile(table):
-        raise SystemExit("crossings: signoff sim left no table.md")
+        sys.stderr.write(run.stdout + run.stderr)
+        raise SystemExit("crossings: signoff sim left no spec/table.md")
     with open(table) as fh:
         rows = fh.read().strip()
     figures = [ln for ln in run.stdout.splitlines() if ln.strip()]
@@ -73,7 +74,10 @@ def main():
     ]
     with open(os.path.join(ROOT, DOC), "w") as fh:
         fh.write("\n".join(lines))
-    print(f"crossings: wrote {DOC}")
+    missed = [ln for ln in figures if ln.startswith("row ") and ", missed" in ln]
+    print(f"crossings: wrote {DOC}; {len(missed)} row(s) missed at a crossing")
+    for ln in missed:
+        print(ln)
 
 
 if __name__ == "__main__":

@@ -289,6 +289,97 @@ def overrange_record(fast=False, vsup=1.8, under_flag=True, skew=OVR_SKEW, under
     return cols, truth
 
 
+
+# ---------------------------------------------------------------- mode_change bench
+
+MC_C_INT = 20e-12       # F
+MC_VRST, MC_VTH = 0.6, 0.9
+MC_I_FIN = {False: 2.2e-9, True: 22e-9}   # A, I_ped at zero input
+MC_T = {False: 100e-6, True: 10e-6}       # s, clock period of each mode
+MC_RAMP = 100e-6                          # s, supply ramp
+
+
+def mode_change_record(fast_first=False, tau=(None, None), amp=(-0.9, 0.5), t_edge=None,
+                       t_end=None, vsup=1.8, bumps=(), fast_edge=True):
+    """Columns of a mode_change record from an ideal clocked IF, and its truth.
+
+    The supply ramps from 0 in MC_RAMP; the first segment runs in the mode
+    fast_first until t_edge, where FAST changes (unless fast_edge is False),
+    the second in the other mode until t_end. In segment j the net current
+    into C_int is I_fin (1 + amp[j] exp(-(t - t_j) / tau[j])), with t_j = 0 and
+    t_edge, times (1 + b) during each bump (t0, t1, b). The grid has 40
+    samples a clock period; at each rising edge where VINT >= VTH, SPIKE is high
+    for the cycle and RST from one sample after the edge to tau_r = 0.1 T after
+    the next edge, holding VINT at VRST. Truth: the times at which each
+    segment's current comes within 1% of its final value (None for a segment
+    without decay), t_edge, and the final currents.
+    """
+    modes = (fast_first, not fast_first)
+    tau = tuple(t if t is not None else (0.3e-3 if m else 2e-3) for t, m in zip(tau, modes))
+    if t_edge is None:
+        t_edge = 4e-3 if fast_first else 20e-3
+    if t_end is None:
+        t_end = t_edge + (20e-3 if fast_first else 4e-3)
+    starts = (0.0, t_edge)
+    periods = tuple(MC_T[m] for m in modes)
+    grids = [np.arange(0.0, t_edge, periods[0] / 40),
+             t_edge + np.arange(0.0, t_end - t_edge, periods[1] / 40)]
+    t = np.concatenate(grids)
+
+    def charge(j, ta, tb):
+        """Integral of segment j's current over [ta, tb]."""
+        i_fin, tj, a, tc = MC_I_FIN[modes[j]], starts[j], amp[j], tau[j]
+        q = i_fin * ((tb - ta) + a * tc * (np.exp(-(ta - tj) / tc) - np.exp(-(tb - tj) / tc)))
+        for b0, b1, b in bumps:
+            lo, hi = max(ta, b0), min(tb, b1)
+            if hi > lo:
+                q += i_fin * b * (hi - lo)
+        return q
+
+    n = t.size
+    sup = np.minimum(t / MC_RAMP, 1.0) * vsup
+    vint = np.zeros(n)
+    rst = np.zeros(n)
+    spike = np.zeros(n)
+    fast = np.zeros(n)
+    v = MC_VRST
+    rst_until = -1.0
+    spike_until = -1.0
+    rst_from = None
+    for i in range(n):
+        j = 0 if t[i] < t_edge else 1
+        mode_fast = modes[j] if fast_edge else modes[0]
+        fast[i] = sup[i] if mode_fast else 0.0
+        T = periods[j]
+        if i > 0 and t[i] > MC_RAMP:
+            ta = max(t[i - 1], MC_RAMP)
+            if ta < t_edge <= t[i]:
+                v += (charge(0, ta, t_edge) + charge(1, t_edge, t[i])) / MC_C_INT
+            else:
+                v += charge(j, ta, t[i]) / MC_C_INT
+        k = (t[i] - starts[j]) / T
+        on_edge = abs(k - round(k)) < 1e-6 and t[i] >= MC_RAMP
+        if on_edge and t[i] >= rst_until and v >= MC_VTH:
+            spike_until = t[i] + T
+            rst_from = t[i] + T / 40
+            rst_until = t[i] + T + 0.1 * T
+        if rst_from is not None and rst_from <= t[i] < rst_until:
+            v = MC_VRST
+            rst[i] = sup[i]
+        spike[i] = sup[i] if t[i] < spike_until and t[i] > spike_until - T else 0.0
+        vint[i] = v
+
+    def settle(j):
+        a = abs(amp[j])
+        return None if a <= 0.01 else starts[j] + tau[j] * np.log(100 * a)
+
+    cols = {"time": t, "vint": vint, "rst": rst, "spike": spike, "fast": fast, "vsup": sup,
+            "vth": np.full(n, MC_VTH), "vrst": np.full(n, MC_VRST)}
+    truth = {"t_settle": (settle(0), settle(1)), "t_edge": t_edge, "windows": periods,
+             "i_final": (MC_I_FIN[modes[0]], MC_I_FIN[modes[1]]), "sense": -1 if fast_first else 1}
+    return cols, truth
+
+
 def _write_text(name, filename, lines):
     os.makedirs(os.path.join(HERE, name), exist_ok=True)
     with open(os.path.join(HERE, name, filename), "w") as fh:
@@ -313,6 +404,16 @@ def write_committed():
     rows = [" " + "".join(f"{cols[n][i]: .8e} " for n in names) for i in range(12)]
     rows[6] = " " + "".join(f"{cols[n][6]: .8e} " for n in names[:4])  # cut short
     _write_text("main_garbled", "main.dat", [" " + "".join(f"{n:<16}" for n in names)] + rows)
+    cols, _ = overrange_record()
+    names = list(cols)
+    rows = [" " + "".join(f"{cols[n][i]: .8e} " for n in names) for i in range(12)]
+    rows[7] = rows[7].replace("e-", "x-", 1)  # not a number
+    _write_text("overrange_garbled", "overrange.dat", [" " + "".join(f"{n:<16}" for n in names)] + rows)
+    cols, _ = mode_change_record()
+    names = list(cols)
+    rows = [" " + "".join(f"{cols[n][i]: .8e} " for n in names) for i in range(0, 4800, 400)]
+    rows[5] = rows[5].replace("e+", "E+x", 1)  # not a number
+    _write_text("mode_change_garbled", "mode_change.dat", [" " + "".join(f"{n:<16}" for n in names)] + rows)
 
 
 if __name__ == "__main__":
