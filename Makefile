@@ -33,11 +33,19 @@ sim: venv
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# every configuration at once (the drawn OTA's is short): each run's output is
+# kept in build/ and printed whole when it ends; any failure fails the target
+NPROC := $(shell nproc)
 signoff: venv layout
-	@rc=0; for cfg in signoff/*.toml; do \
+	@mkdir -p build/logs; rc=0; pids=(); cfgs=(); \
+	for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$cfg"; \
-	  signoff run $$cfg || rc=1; \
+	  name=$$(basename $$cfg .toml); cfgs+=($$name); \
+	  signoff run $$cfg -j $(NPROC) >build/logs/signoff-$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	for i in $${!pids[@]}; do \
+	  wait $${pids[$$i]} || rc=1; \
+	  echo "== signoff run signoff/$${cfgs[$$i]}.toml"; cat build/logs/signoff-$${cfgs[$$i]}.log; \
 	done; exit $$rc
 
 pending:
