@@ -24,10 +24,10 @@ $(VENV)/.done: requirements.txt
 
 venv: $(VENV)/.done
 
-run: venv
+run: venv layout
 	signoff sim signoff/appifm.toml main --corner tt --at fast=0 --samples 0
 
-sim: venv
+sim: venv layout
 	signoff sim signoff/appifm.toml $(BENCH) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(OUT)
 
 unit: venv
@@ -57,7 +57,7 @@ curve: venv
 	$(VENV)/bin/python scripts/ideal_clocked_ser.py
 
 # outside CI: ota_dc, comp, delay and runt at the four crossing corners
-crossings: venv
+crossings: venv layout
 	$(VENV)/bin/python scripts/crossings.py
 
 clean:

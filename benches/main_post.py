@@ -6,8 +6,9 @@ nominal T, tau_r, tau_g of the mode set by the FAST pin), reconstructs with
 theta = 1 and scores the central period [0.5, 1.5] / f_sig after a
 least-squares gain and offset fit against sig.  Prints spikes_per_period,
 power_nw, the waveform checks bad_decisions (of decisions_judged), tau_r_us
-(mean, min, max: FIRE falling to RST falling in the modulator) and
-false_under (UNDER samples from the first spike on), then ser_db; exits
+(mean, min, max: FIRE falling to RST falling in the modulator), tau_g_us
+(the OTA's group delay as VINT's ramps show it) and false_under (UNDER
+samples from the first spike on), then ser_db; exits
 non-zero on any failure, and then prints no ser_db.
 """
 
@@ -20,7 +21,7 @@ import numpy as np  # noqa: E402
 
 from recon import central_grid, mode_for, score_edges  # noqa: E402
 from recon.measure import (  # noqa: E402
-    bad_decisions, power_nw, read_wrdata, refractory_delays, spike_indices)
+    bad_decisions, group_delay, power_nw, read_wrdata, refractory_delays, spike_indices)
 
 COLUMNS = ["time", "clk", "spike", "fast", "isup", "sig", "vsup",
            "under", "vint", "vth", "fire", "rst"]
@@ -55,6 +56,8 @@ def main():
     print(f"tau_r_us = {np.mean(tau_r):.6g}")
     print(f"tau_r_min_us = {np.min(tau_r):.6g}")
     print(f"tau_r_max_us = {np.max(tau_r):.6g}")
+    tau_g = group_delay(t, d["vint"], d["rst"], d["fire"], d["sig"], vsup, mode.T)
+    print(f"tau_g_us = {tau_g * 1e6:.6g}")
     if k.size == 0:
         raise ValueError("no spike: false_under and ser_db can't be judged")
     u = spike_indices(t, d["clk"], d["under"], vsup, mode.T)

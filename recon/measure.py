@@ -159,6 +159,60 @@ def refractory_delays(t, fire, rst, vsup):
     return np.array(delays)
 
 
+LAG_STEPS = (-20, 30)   # lag grid of group_delay, in clock periods
+FINE_STEPS = 50         # then steps of T / FINE_STEPS within a period of the best
+
+
+def group_delay(t, vint, rst, fire, sig, vsup, T):
+    """The OTA's group delay as the whole modulator shows it (s).
+
+    Each integration window runs from RST falling to the next FIRE rising.
+    VINT's rise from T/4 after RST falls to 3T/4 before FIRE rises (both
+    between clock edges, away from the reset switch's charge and the
+    comparators' kickback), over that time, is the window's mean current up
+    to the factor C_int: a mean over time, whatever the solver's time grid.
+    For each lag L on a grid of whole clock periods (LAG_STEPS), the mean of
+    sig over the window moved L earlier is regressed against those slopes
+    (gain and offset free); the lag of least residual, searched again in
+    steps of T / FINE_STEPS within a period of it, is the delay: positive
+    when VINT's current lags sig.  Fails with fewer than 6 windows, or a best lag at the grid's edge.
+    """
+    t, vint, rst, fire, sig, vsup = _series(t, vint, rst, fire, sig, vsup)
+    if not T > 0:
+        raise ValueError(f"clock period {T!r} not positive")
+    half = 0.5 * vsup
+    r_fall = falling_edges(t, rst, half)
+    f_rise = rising_edges(t, fire, half)
+    lags = np.arange(LAG_STEPS[0], LAG_STEPS[1] + 1) * T
+    prim = np.concatenate([[0.0], np.cumsum(0.5 * (sig[1:] + sig[:-1]) * np.diff(t))])
+    starts, ends = [], []
+    for a in r_fall:
+        later = f_rise[f_rise > a]
+        if later.size == 0:
+            continue
+        a0, b0 = a + T / 4, later[0] - 3 * T / 4
+        if b0 - a0 < 2 * T or a0 - lags[-1] < t[0] or b0 - lags[0] > t[-1]:
+            continue
+        starts.append(a0)
+        ends.append(b0)
+    starts, ends = np.array(starts), np.array(ends)
+    slopes = (np.interp(ends, t, vint) - np.interp(starts, t, vint)) / (ends - starts)
+    if len(slopes) < 6:
+        raise ValueError(f"{len(slopes)} integration windows, at least 6 needed for the group delay")
+    def residual(lag):
+        x = (np.interp(ends - lag, t, prim) - np.interp(starts - lag, t, prim)) / (ends - starts)
+        a = np.column_stack([np.ones_like(x), x])
+        coef, *_ = np.linalg.lstsq(a, slopes, rcond=None)
+        return np.sum((a @ coef - slopes) ** 2)
+
+    rss = np.array([residual(lag) for lag in lags])
+    i = int(np.argmin(rss))
+    if i == 0 or i == lags.size - 1:
+        raise ValueError(f"best lag {lags[i]:.3e} s at the edge of the grid: delay not found")
+    fine = lags[i] + np.linspace(-1.0, 1.0, 2 * FINE_STEPS + 1) * T
+    return float(fine[int(np.argmin([residual(lag) for lag in fine]))])
+
+
 def spike_indices(t, clk, spike, vsup, T):
     """Rising-edge indices k of the spikes.
 

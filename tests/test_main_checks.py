@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 import make_cases
-from recon.measure import bad_decisions, refractory_delays
+from recon import mode_for
+from recon.measure import bad_decisions, group_delay, refractory_delays
 from test_posts import run
 
 
@@ -108,6 +109,38 @@ def test_no_spike_has_no_refractory_delay():
         refractory_delays(t, t * 0, t * 0, 1.8)
 
 
+# ---------------------------------------------------------------- group delay
+
+
+def _delay(cols, T):
+    return group_delay(cols["time"], cols["vint"], cols["rst"], cols["fire"], cols["sig"], cols["vsup"], T)
+
+
+@pytest.mark.parametrize("fast", [False, True], ids=["slow", "fast"])
+@pytest.mark.parametrize("share", [1.0, 0.5, -0.5, 0.0], ids=["nominal", "half", "lead", "none"])
+def test_group_delay_known_answer(fast, share):
+    # 71 us slow / 13 us fast, half of it, the same as a lead, and none:
+    # within one step of the fine search (T / 50) and a little
+    mode = mode_for(fast)
+    cols, _ = make_cases.main_record(fast=fast, tau_g=share * mode.tau_g)
+    assert _delay(cols, mode.T) == pytest.approx(share * mode.tau_g, abs=0.03 * mode.T)
+
+
+def test_group_delay_needs_windows():
+    mode = mode_for(False)
+    cols, _ = make_cases.main_record()
+    keep = cols["time"] < 0.012          # about six windows, less the lag grid's margin
+    with pytest.raises(ValueError, match="windows"):
+        _delay({n: v[keep] for n, v in cols.items()}, mode.T)
+
+
+def test_group_delay_beyond_the_grid_fails():
+    mode = mode_for(False)
+    cols, _ = make_cases.main_record(tau_g=40 * mode.T)   # past the grid's +30 T
+    with pytest.raises(ValueError, match="edge of the grid"):
+        _delay(cols, mode.T)
+
+
 # ---------------------------------------------------------------- main_post end to end
 
 
@@ -118,9 +151,11 @@ def test_main_post_prints_the_checks(tmp_path, fast):
     assert rc == 0, err
     assert fig["bad_decisions"] == 0
     assert fig["decisions_judged"] == 999
-    tau = truth["tau_r_us"]          # 10 us slow, 1 us fast
+    tau = truth["tau_r_us"]          # 9.4 us slow, 1.14 us fast
     for name in ("tau_r_us", "tau_r_min_us", "tau_r_max_us"):
         assert fig[name] == pytest.approx(tau, rel=1e-3)
+    mode = truth["mode"]             # tau_g 71 us slow, 13 us fast
+    assert fig["tau_g_us"] == pytest.approx(mode.tau_g * 1e6, abs=0.03 * mode.T * 1e6)
     assert fig["false_under"] == 0
 
 

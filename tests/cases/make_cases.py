@@ -39,41 +39,42 @@ SWING = 0.3         # V, VRST 0.6 -> VTH 0.9
 GM = {False: 10e-9, True: 100e-9}
 
 
-DECISION_MARGIN = 0.01   # V: |VINT - VTH| at each edge in the main record
 VTH = 0.9                # V
+VRST = 0.6               # V
 
 
 def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
-                spike_high=None, spikes=True, tau_r=None, under_edges=()):
+                spike_high=None, spikes=True, tau_r=None, under_edges=(), tau_g=None):
     """Columns of a main-bench record from an ideal clocked IF, and its truth.
 
-    The integrator sees the input lagged by the mode's tau_g, as through the
-    OTA.  Per cycle n the grid holds nT, nT+e (clock high, spike of the last
+    The integrator sees the input lagged by tau_g (default: the mode's), as
+    through the OTA.  Per cycle n the grid holds nT, nT+e (clock high, spike of the last
     cycle), nT+3e (spike of this cycle), nT+2e+tau_r, nT+3e+tau_r (RST falls
     tau_r after FIRE, which falls at nT+2e), nT+T/2, nT+T/2+e (clock low).
     The supply draws i_idle plus a triangle of i_pulse peak over [nT, nT+3e].
     FIRE is SPIKE; RST is high from the spike's cycle until tau_r (default:
-    the mode's) after it.  VINT - VTH is +-DECISION_MARGIN, of the sign of
-    the next edge's decision, from the middle of each cycle to its end.
-    UNDER is high in the cycles of under_edges.
+    the mode's) after it, when integration starts again.  VINT ramps from
+    VRST by SWING a theta of input integral from each window's start up to
+    nT+e of its spike's edge (past VTH once the crossing is passed), and
+    sits at VRST from nT+3e until the next window starts.  UNDER is high in
+    the cycles of under_edges.
     """
     mode = mode_for(fast)
     T, f = mode.T, mode.f_sig
     n_cyc = int(round(2.0 / (f * T)))
     e = 2e-5 * T
-    x = Tone(PEDESTAL, AMP, f, phase=-2 * np.pi * f * mode.tau_g)
+    tau_g = mode.tau_g if tau_g is None else tau_g
+    tau_r = mode.tau_r if tau_r is None else tau_r
+    x = Tone(PEDESTAL, AMP, f, phase=-2 * np.pi * f * tau_g)
     theta = c_int * SWING / GM[fast]
-    k = if_clocked(x, theta, T, mode.tau_r, n_cyc * T) if spikes else np.array([], dtype=int)
+    k = if_clocked(x, theta, T, tau_r, n_cyc * T) if spikes else np.array([], dtype=int)
     state = np.zeros(n_cyc + 1)
     state[k[k <= n_cyc]] = 1.0
     prev = np.concatenate([[0.0], state[:-1]])
     high = vsup if spike_high is None else spike_high
 
-    tau_r = mode.tau_r if tau_r is None else tau_r
     under = np.zeros(n_cyc + 1)
     under[list(under_edges)] = 1.0
-    nxt = np.concatenate([state[1:], [0.0]])
-    side = lambda s: VTH + DECISION_MARGIN * (2 * s - 1)  # noqa: E731
     n = np.arange(n_cyc)
     t = np.column_stack([n * T, n * T + e, n * T + 3 * e, n * T + 2 * e + tau_r,
                          n * T + 3 * e + tau_r, n * T + T / 2, n * T + T / 2 + e]).ravel()
@@ -82,15 +83,19 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
     rst = np.column_stack([prev[n], prev[n], np.maximum(prev[n], state[n]), np.maximum(prev[n], state[n]),
                            state[n], state[n], state[n]]).ravel()
     und = np.column_stack([np.zeros(n_cyc), np.zeros(n_cyc)] + [under[n]] * 5).ravel()
-    vint = np.column_stack([side(state[n])] * 5 + [side(nxt[n])] * 2).ravel()
     isup = np.tile([-i_idle, -(i_idle + i_pulse), -i_idle, -i_idle, -i_idle, -i_idle, -i_idle], n_cyc)
     t = np.append(t, n_cyc * T)
     clk = np.append(clk, 0.0)
     spk = np.append(spk, state[n_cyc])
     rst = np.append(rst, state[n_cyc])
     und = np.append(und, 0.0)
-    vint = np.append(vint, side(state[n_cyc]))
     isup = np.append(isup, -i_idle)
+    vint = np.full(t.shape, VRST)
+    starts = np.concatenate([[0.0], (k + 1) * T + tau_r])
+    stops = np.concatenate([k * T + 1.5 * e, [np.inf]])
+    for a, b in zip(starts, stops):
+        on = (t >= a) & (t <= b)
+        vint[on] = VRST + SWING * (x.primitive(t[on]) - x.primitive(a)) / theta
     cols = {
         "time": t,
         "clk": clk,

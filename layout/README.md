@@ -5,12 +5,13 @@ SKY130 kit's device generators (`sky130::sky130_fd_pr__*_draw` through
 `magic::gencell_makecell`) and its via, tap and guard-ring helpers. No
 router: every wire is a straight rectangle that the script paints.
 
-    make layout        # build/layout/ifm_ota.mag and ifm_ota.gds (flat), Magic DRC included
+    make layout        # build/layout/ifm_ota.mag and ifm_ota.gds (flat)
     make layout-png    # docs/ifm_ota-layout.png
     signoff extract signoff/ifm_ota.toml     # LVS and build/extracted/ifm_ota.spice
     signoff run signoff/ifm_ota.toml         # DRC, LVS, extraction, ota_gm_flat, the layout fault
 
-`make layout` fails on any Magic error and on any Magic DRC error.
+`make layout` fails on any Magic error in the script. DRC (KLayout's deck
+and Magic's full rules) and LVS are signoff's, through signoff/ifm_ota.toml.
 
 ## Arrangement
 
