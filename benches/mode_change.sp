@@ -8,9 +8,9 @@ mode_change: power-up and FAST change of the whole modulator at zero input
 * of decoupling, SPIKE and UNDER loaded by kit inverters.
 * Records are sized in cycles: slow first, 200 slow cycles (20 ms: VINT may
 * start from 0 V, 8 ms from its first spike) then 600 fast (6 ms); fast first,
-* 400 fast cycles (4 ms) then 140 slow (14 ms). reltol 1e-3 with trtol 1
-* (with the default trtol the comparator fired with VINT 0.26 V below VTH at
-* ff_hot): the window currents agree with a reltol 1e-4 run within 0.05%.
+* 400 fast cycles (4 ms) then 140 slow (14 ms). reltol 1e-4 with trtol 1, as
+* in the main bench: at reltol 1e-3 with trtol 1 a decision 40 mV below VTH
+* still fired once on the extracted OTA at ss_cold (notes/mode-change-false-spikes.md).
 * The post script (benches/mode_change_post.py) reads mode_change.dat.
 .param fast=0
 .param tslow=100u tfast=10u
@@ -49,7 +49,7 @@ Rfast fast_s fast 1k
 Xifm vdd 0 inp inn clk fast ibias vth vrst spike under ifm_top
 Xld spike 0 0 vddx vddx spike_n sky130_fd_sc_hd__inv_1
 Xldu under 0 0 vddx vddx under_n sky130_fd_sc_hd__inv_1
-.options reltol=1e-3 trtol=1 method=gear
+.options reltol=1e-4 trtol=1 method=gear
 .save v(spike) v(fast) v(vdd) v(xifm.vint) v(xifm.rst) v(vth) v(vrst)
 .control
 set num_threads=1

@@ -14,96 +14,142 @@ times the bias.
  IBIAS 2 nA   FAST
     |          |
  +--v----------v-----------+  OUT + IPED          VINT
- | ifm_ota                 |------------------+-----o------+----------------+
- |  composite-degenerated  |                  |            |                |
- |  triplet, 11 / 106 nS   |            +-----v-----+  +---v----------+     |
- |  1:1 or 1:10 bias       |      VTH ->| ifm_comp  |  | ifm_integ    |     |
- +--^-----^------------+---+      CLK ->| strong-arm|  | 20 pF MIM,   |     |
-   INP   INN           | IDLY           | + SR latch|  | reset switch |<- VRST
-                       |                +--+-----+--+  +---^----------+     |
-                       |              FIRE |     | FIREB   | RST            |
-                       |                   v     v         |                |
-                       |        SPIKE <-[buf]  +-----------+---+            |
-                       +---------------------->| ifm_delay     |            |
-                                               | tau_r 10/1 us |            |
-                                               +---------------+
+ | ifm_ota (drawn)         |------------------+-----o------+-------------+-------+
+ |  composite-degenerated  |                  |            |             |       |
+ |  triplet, 10.6 / 101 nS |            +-----v-----+  +---v----------+  |       |
+ |  1:1 or 1:10 bias       |      VTH ->| ifm_comp  |  | ifm_integ    |  |       |
+ +--^-----^------------+---+      CLK ->| strong-arm|  | 20 pF MIM,   |  |       |
+   INP   INN           | IDLY           | + SR latch|  | reset switch |<-+- VRST |
+                       |                +--+-----+--+  +---^----------+  |       |
+                       |              FIRE |     | FIREB   | RST    +----v-------v--+
+                       |                   v     v         |        | ifm_under     |
+                       |        SPIKE <-[buf]  +-----------+---+    | VINT < VRST   |
+                       +---------------------->| ifm_delay     |    |  - 25 mV      |
+                                               | tau_r 9.4/1.1 |    +------+--------+
+                                               +---------------+   UNDER <-[buf]
 ```
 
 Blocks, one file each: cells/ifm_ota.spice, cells/ifm_integ.spice,
-cells/ifm_comp.spice, cells/ifm_delay.spice; cells/ifm_top.spice wires them
-(benches .include it). The limits are the locked ones in
-signoff/appifm.limits.toml; the design-review findings R1..R8 and what shows
-each fixed are in docs/review.md.
+cells/ifm_comp.spice, cells/ifm_under.spice (the under-range comparator, R6),
+cells/ifm_delay.spice; cells/ifm_top.spice wires them (benches .include it).
+The OTA is drawn: layout/ifm_ota.tcl (Magic, the kit's device generators;
+layout/README.md) builds it, and docs/ifm_ota-layout.png shows it. The limits
+are the locked ones in signoff/appifm.limits.toml and
+signoff/ifm_ota.limits.toml; the design-review findings R1..R8, F1..F4 and
+G1..G5 and what shows each fixed are in docs/review.md.
+
+## Pins
+
+| pin | level | timing and load |
+|---|---|---|
+| VDD, VSS | 1.62-1.98 V | 0-70 C |
+| INP, INN | 0.9 V common mode, 200 mVpp differential nominal, 300 mVpp linear | benches drive each through 100 kOhm |
+| CLK | full swing, 10 kHz (slow) or 100 kHz (fast) | the comparators decide on its rising edge |
+| FAST | static, 0 or VDD | after power-up or a change, the OTA's current settles within one period of the mode's signal (mode_change bench) |
+| IBIAS | sinks a 2 nA reference drawn from VDD | counted in the power rows |
+| VTH, VRST | 0.9 V and 0.6 V bench levels | each decoupled by 20 pF on chip (one C_int of MIM) through 10 kOhm: the comparator's trip point moves by 0.4 mV against 1 nF (comp bench, notes/vth-decoupling.md), so no larger capacitor is needed |
+| SPIKE, UNDER | kit buffers (sky130_fd_sc_hd__buf_2) | one cycle high, starting within 100 ns of a rising CLK edge; sample them on the falling edge |
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/appifm.toml`
-(the command that `make test` runs), on 2026-12-23, on **schematic**
-transistors with junction areas and estimated wire loads; nothing is drawn or
-extracted yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot
-(ff, 1.98 V, 70 C).
+All figures below come from one CI run (`bash .ci/run` on a clean clone,
+which runs `make test`: the tests, then `signoff run` on both
+configurations), on 2026-12-24, __CIRUN__. What is extracted: the OTA is
+drawn, so every row below runs its **extracted** netlist (capacitance only,
+from signoff's Magic extraction of layout/ifm_ota.tcl) beside the
+**schematics** of the integrator, comparators and delay, which carry
+junction areas and estimated wire loads; signoff labels such mixed runs "on
+the schematic". The DRC, LVS and ota_gm_flat rows of signoff/ifm_ota.toml
+judge the drawn OTA alone. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low).
 
 | figure | limit | result | where |
 |---|---|---|---|
-| SER, slow mode, typical | >= 29 dB | 38.8 dB | main, tt |
-| SER, both modes, every corner | >= 26 dB | 38.8 to 53.5 dB | main, 6 runs |
-| SER, slow mode, 5 mismatch seeds | >= 26 dB | 29.9 to 50.4 dB | main, tt |
-| SER, fast mode, typical | (reference) | 41.4 dB | main, tt |
-| spikes a period | 14 to 27 | 15 to 20 | main |
-| supply power, slow mode | <= 100 nW | 31.9 nW | main, tt |
-| supply power, fast mode | <= 1 uW | 265 nW | main, tt |
-| OTA gm within 5% over +-150 mV | <= 5% | 3.8% worst | ota_dc, every corner |
-| OTA gm at zero input | 10 / 100 nS planned | 11.3 / 106 nS | ota_dc, tt |
-| OTA HD3 at 200 mVpp, 30 seeds | <= -40 dBc | -57.1 dBc worst | ota_dc, tt |
-| OTA offset, mean + 3 sigma, 30 seeds | <= 8 mV | **11.9 mV (missed)** | ota_dc, tt, fast mode |
-| OTA group delay at the signal frequency | <= 150 / 15 us | 82.8 / 14.4 us | ota_ac, every corner |
-| refractory delay tau_r | 5-15 / 0.5-1.5 us | 9.0-10.1 / 1.11-1.18 us | delay, every corner |
+| SER, slow mode, typical | >= 29 dB | 34.9 dB | main, tt |
+| SER, both modes, every corner | >= 26 dB | 34.9 to 45.3 dB | main, 6 runs |
+| SER, slow mode, 5 mismatch seeds | >= 26 dB | 32.6 to 44.8 dB | main, tt |
+| SER, fast mode, typical | (reference) | 36.7 dB | main, tt |
+| decisions against VINT - VTH (> 1 mV) | 0 | 0 of 999 in each run | main, every corner, both modes |
+| tau_r in the modulator (FIRE falling to RST falling) | 5-15 / 0.5-1.5 us | 7.67-9.61 / 0.90-1.10 us | main, every corner |
+| OTA group delay seen in the modulator | <= 150 / 15 us | 72-76 / 13.4-13.6 us | main, every corner |
+| UNDER in normal operation | 0 | 0 | main, every corner, both modes |
+| supply power, slow mode | <= 100 nW | 27.8 nW | main, tt |
+| supply power, fast mode | <= 1 uW | 237 nW | main, tt |
+| OTA gm within 5% over +-150 mV | <= 5% | 3.58% worst | ota_dc, every corner, both configurations |
+| OTA gm at zero input | 8.5-11.5 / 85-115 nS | 10.6 / 101 nS | ota_dc, tt |
+| OTA HD3 at 200 mVpp, 30 seeds | <= -40 dBc | -56.5 dBc worst | ota_dc, tt |
+| OTA offset, |mean| + 3 sigma, 30 seeds | <= 8 mV | 7.36 mV (slow mode, the worse) | ota_dc, tt |
+| OTA group delay at the signal frequency | <= 150 / 15 us | 68.6-71.2 / 12.9-13.0 us | ota_ac, every corner |
+| refractory delay, delay bench fed by the OTA's bias | 5-15 / 0.5-1.5 us | 8.58-9.95 / 1.10-1.15 us | delay, every corner |
 | comparator decision at 1 mV | <= 50 ns | 5.4 ns worst | comp, every corner |
-| comparator energy a decision | <= 200 fJ | **218.6 fJ at ff_hot (missed)** | comp |
+| comparator energy a decision | <= 200 fJ | **218.7 fJ at ff_hot (missed)** | comp |
+| under-range trip point, VINT - VRST | -40 to -15 mV | -23.6 to -32.6 mV; 10 seeds -22.8 to -29.2 mV | under |
+| overload of -0.4 V for 100 cycles: UNDER missed, false, wrong unmarked windows | 0 | 0 | overrange, ss_cold and ff_hot, both modes |
+| near-threshold edges down to 60 pV: resets without a spike, spikes without a reset | 0 | 0 | runt, ss_cold and ff_hot, both modes |
+| power-up to a settled window | <= 50 / 5 ms | 5.0-6.4 ms (slow) / 2.33-2.46 ms (fast) | mode_change, ss_cold and ff_hot |
+| FAST change, OTA current within 1% | <= 5 ms (rising) / 50 ms (falling) | 3.22-3.89 ms (rising) / 2.27-3.58 ms (falling) | mode_change, ss_cold and ff_hot |
+| drawn OTA: DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; 176.1 x 230.9 um | signoff/ifm_ota.toml |
+| planted faults | caught | delay_pullup_gate_on_vss (runt), ota_layout_drain_swap (LVS) | faults |
 
-Open items, each with its reason, are in signoff/pending (printed by
-`make test`): the OTA offset and comparator energy above, and the parts not
-built yet (under-range comparator, encoder and its flow, real-number model,
-OTA layout, planted faults, datasheet). The SER of a two-period record moves
-by several dB with the signal's phase against the clock (the ideal clocked
-modulator does the same: docs/ideal-clocked-ser.md, from the model in
-recon/, not from transistors).
+The SER of a two-period record moves by several dB with the signal's phase
+against the clock and with small changes of the design constants (tt, slow
+mode: 42.3 dB with the schematic OTA and the earlier constants, 34.9 dB
+here; the ideal clocked modulator does the same: docs/ideal-clocked-ser.md,
+from the model in recon/, not from transistors). In the five mismatch runs
+the main bench counts 10-11 decisions beyond 1 mV of VTH: there the
+comparator's own offset, a few mV, moves its trip point; the row on
+bad_decisions judges the corner runs, where the trip point is within 0.2 mV
+of VTH. The blocks' shortest benches at the four crossings of the ranges are
+in docs/crossings.md (`make crossings`, outside CI): every row is met there
+but comp_energy (218.7 fJ at ff, 70 C, 1.98 V). Open items, each with its
+reason, are in signoff/pending (printed by `make test`): the comparator's
+energy, and the parts not built yet (the real-number model, the encoder and
+its flow, two of the four faults, the datasheet).
 
-Run times, measured on this project's 8-core machine: one main-bench run at
-one corner takes about 6 minutes on one thread (above the 3 minutes aimed
-at; notes/main-bench-transient.md); the whole CI, `bash .ci/run` on a clean
-clone (set-up, tests and `signoff run`), took 17.9 minutes (1,072 s) on 8
-cores and ended SIGNOFF OPEN.
+Run times on this project's 8-core machine: one main-bench run at one corner
+takes about 16 minutes on one thread with the extracted OTA (aim: 3 minutes;
+every decision resolved at reltol 1e-4, trtol 1); the whole CI took
+__CITIME__ on 8 cores, above the 30 minutes aimed at: the 11 main-bench runs
+of the locked rows alone need two rounds of 8 cores. No locked row was moved
+out of CI; the limit-case benches (overrange, runt, mode_change, under) stay
+in CI, as their rows require.
 
 ## Use
 
-On a machine with ngspice, the SKY130 kit under $PDK_ROOT, Python 3.11 and
-`signoff` (below), from a fresh clone:
+On a machine with ngspice, Magic, Netgen, KLayout, the SKY130 kit under
+$PDK_ROOT, Python 3.11 and `signoff` (below), from a fresh clone:
 
     make run     # the main bench at typical, slow mode: prints ser_db and power_nw
     make test    # sets up .venv, runs the tests, signoff on every configuration, prints signoff/pending
 
-Both create the virtual environment .venv from requirements.txt on first use.
-`make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs one bench at one corner;
-`make curve` rewrites docs/ideal-clocked-ser.md and its PNG.
+Both create the virtual environment .venv from requirements.txt and build the
+OTA's layout on first use. `make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs
+one bench at one corner (in its own folder under build/sim/); `make layout`
+builds the OTA's GDS, `make layout-png` its picture; `make curve` rewrites
+docs/ideal-clocked-ser.md and its PNG; `make crossings` (outside CI, about
+4 minutes on 4 cores) rewrites docs/crossings.md.
 
 ## Sign-off
 
 The project needs the `signoff` command (on the machine, not in this
-repository): it judges the benches against the locked limits in
-signoff/appifm.limits.toml through signoff/appifm.toml. Its last line is the
+repository): it judges the benches against the locked limits through two
+configurations, signoff/appifm.toml (kind models: the whole modulator and its
+blocks, with the drawn OTA extracted) and signoff/ifm_ota.toml (kind analog:
+the drawn OTA's DRC, LVS, extraction and its row). Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
-that failed is listed in signoff/pending; this design is not signed off.
+that failed is listed in signoff/pending; such a design is not signed off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | the blocks as hand-written SPICE subcircuits |
+| layout/ | the OTA's layout script (Magic) and its README |
 | benches/ | ngspice decks and their post scripts |
 | recon/ | reconstruction and measurements (Python, numpy, scipy) |
-| tests/ | pytest tests; self-made cases in tests/cases/ |
-| scripts/ | generators (the ideal clocked IF curve) |
-| docs/ | review table, the ideal clocked IF curve |
+| tests/ | pytest tests; self-made cases in tests/cases/; planted faults in tests/faults/ |
+| scripts/ | generators (the ideal clocked IF curve, the crossings record, plots) |
+| crossings/ | the configuration with the four crossing corners (`make crossings`) |
+| docs/ | review table, crossings, the ideal clocked IF curve, plots |
 | notes/ | design failures (what, cause, fix); notes/attempts/ for missed limits |
-| signoff/ | configuration, locked limits copy, pending list |
+| signoff/ | configurations, locked limits copies, pending list |

@@ -22,3 +22,10 @@ post script now counts them (bad_decisions, held at 0). (2) `set numdgt=15` befo
 (3) Open: listed in signoff/pending; tstep, tmax, KLU and looser absolute
 tolerances changed the run time by less than 30% or broke decisions. With
 trtol = 1 a run takes 7.8 minutes at tt, slow mode.
+
+**Since the OTA is drawn.** With the extracted OTA (its dummies and 574
+wiring capacitors) a run at tt, slow mode, takes about 16 minutes alone
+(5 ms of record took 46.9 s against 43.7 s with the schematic OTA; a longer
+tmax saved 2%, KLU lost 8%). reltol 1e-3 with trtol 1 took 9.5 minutes but
+made 3 wrong decisions and spread tau_r over 7.8-9.6 us at tt: not taken.
+The bench's time limit is 30 minutes; CI runs the 11 main runs in two rounds.

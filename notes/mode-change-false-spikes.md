@@ -16,3 +16,9 @@ window starts 6.7-8 us after its clock edge (tau_r), the window currents agree
 with a reltol 1e-4, trtol 1 run within 0.05%, and the run takes about 3
 minutes (540 cycles) against 7.5 at reltol 1e-4. The post script still fails
 on a window without a ramp.
+
+**Failed again.** In a CI run on the extracted OTA (ss_cold, powered up
+slow, FAST rising), reltol 1e-3 with trtol 1 still fired once at 23.1 ms
+with VINT at 0.86 V, 40 mV below VTH: a 17 ns spike and a 0.57 us reset
+that cut a window short, so the post script failed (no ramp through its fit
+band). **Fix:** reltol 1e-4 with trtol 1, the main bench's settings.
