@@ -54,7 +54,8 @@ G1..G5 and what shows each fixed are in docs/review.md.
 
 All figures below come from one CI run (`bash .ci/run` on a clean clone,
 which runs `make test`: the tests, then `signoff run` on both
-configurations), on 2026-12-24, __CIRUN__. What is extracted: the OTA is
+configurations), on 2026-12-24 (49.3 minutes, ending SIGNOFF OPEN for appifm and SIGNOFF
+PASS for ifm_ota). What is extracted: the OTA is
 drawn, so every row below runs its **extracted** netlist (capacitance only,
 from signoff's Magic extraction of layout/ifm_ota.tcl) beside the
 **schematics** of the integrator, comparators and delay, which carry
@@ -104,12 +105,15 @@ in docs/crossings.md (`make crossings`, outside CI): every row is met there
 but comp_energy (218.7 fJ at ff, 70 C, 1.98 V). Open items, each with its
 reason, are in signoff/pending (printed by `make test`): the comparator's
 energy, and the parts not built yet (the real-number model, the encoder and
-its flow, two of the four faults, the datasheet).
+its flow, two of the four faults, the datasheet). docs/overrange.png shows
+VINT, SPIKE and UNDER through the overload (overrange bench, ss_cold, slow
+mode, extracted OTA, a `signoff sim` run of 2026-12-24, drawn by
+scripts/overrange_plot.py).
 
 Run times on this project's 8-core machine: one main-bench run at one corner
 takes about 16 minutes on one thread with the extracted OTA (aim: 3 minutes;
 every decision resolved at reltol 1e-4, trtol 1); the whole CI took
-__CITIME__ on 8 cores, above the 30 minutes aimed at: the 11 main-bench runs
+49.3 minutes (2,958 s) on 8 cores, above the 30 minutes aimed at: the 11 main-bench runs
 of the locked rows alone need two rounds of 8 cores. No locked row was moved
 out of CI; the limit-case benches (overrange, runt, mode_change, under) stay
 in CI, as their rows require.
