@@ -18,7 +18,8 @@
 * pair's sources). A fast tail decides in a few ns: a limiter that let the
 * tail fall over tens of ns left the latch open long enough for ngspice to
 * settle it in the wrong state in the modulator (notes/comp-slow-tail.md).
-* Kickback lands on VTH, which the modulator decouples with 1 nF.
+* Kickback lands on VTH, which the modulator decouples with 20 pF through
+* 10 kOhm: the trip point moves 0.4 mV against 1 nF (notes/vth-decoupling.md).
 XMlim tail VDD tsw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtail tsw CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair: 2 x 2.5 um, 11 mV um / sqrt(5 um2) = 4.9 mV offset sigma (the
