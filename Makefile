@@ -4,6 +4,9 @@
 #   make curve   the ideal clocked IF's SER against spikes a period (docs/)
 #   make crossings  the blocks' shortest benches at the range's crossings (docs/, outside CI)
 #   make sim BENCH=ota_dc CORNER=ss_cold FAST=1   one bench at one corner
+#   make lint    the encoder through Verilator (-Wall) and Yosys (read_slang)
+#   make datasheet  docs/datasheet.md and its curves from the last `make signoff`
+#   make sweep   the model's SER against amplitude and frequency at tt (docs/, outside CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
@@ -15,7 +18,7 @@ FAST ?= 0
 # one run folder a run: benches at other corners or by other workers never share it
 OUT ?= build/sim/$(BENCH)-$(CORNER)-fast$(FAST)
 
-.PHONY: venv run test unit signoff pending curve sim crossings clean layout layout-png
+.PHONY: venv run test unit signoff pending curve sim crossings clean layout layout-png lint datasheet sweep
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -30,8 +33,21 @@ run: venv layout
 sim: venv layout
 	signoff sim signoff/appifm.toml $(BENCH) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(OUT)
 
-unit: venv
+unit: venv lint
 	$(VENV)/bin/python -m pytest -q tests
+
+# the encoder's RTL: no Verilator warning, and Yosys reads and synthesises it
+lint:
+	verilator --lint-only -Wall rtl/ifm_encoder.sv
+	yosys -q -p "read_slang rtl/ifm_encoder.sv; synth -top ifm_encoder; check -assert"
+
+# outside CI: the model at tt over input amplitude and frequency (docs/model-sweep.md)
+sweep: venv layout
+	$(VENV)/bin/python scripts/model_sweep.py
+
+# docs/datasheet.md and its PNGs from build/signoff/appifm (the last signoff run)
+datasheet: venv
+	$(VENV)/bin/python scripts/datasheet.py --run build/signoff/appifm
 
 # every configuration at once (the drawn OTA's is short): each run's output is
 # kept in build/ and printed whole when it ends; any failure fails the target

@@ -2,9 +2,11 @@
 
     SER = 10 log10( sum (ref - mean ref)^2 / sum (ref - est)^2 )
 
-on a dense uniform grid over the central period [0.5, 1.5] / f_sig of a
-two-period record.  ser_fit_db first fits a est + b to ref by least squares
-(the gain and offset that the tag applies in use).
+on a dense uniform grid over the central periods of a record: the central
+period [0.5, 1.5] / f_sig of a two-period record (the main bench), or the
+central 14 of 16 (the model's long record), so that the record's ends,
+where the windows stop, are left out.  ser_fit_db first fits a est + b to
+ref by least squares (the gain and offset that the tag applies in use).
 """
 
 import numpy as np
@@ -17,7 +19,22 @@ GRID_POINTS = 2001
 
 def central_grid(f_sig, n=GRID_POINTS):
     """Uniform grid over the central period of a two-period record."""
-    return np.linspace(0.5 / f_sig, 1.5 / f_sig, n)
+    return scored_grid(f_sig, 2, 1, n)
+
+
+def scored_grid(f_sig, periods, scored, n=None):
+    """Uniform grid over the central `scored` periods of a record of
+    `periods` signal periods from t = 0: [(periods - scored) / 2,
+    (periods + scored) / 2] / f_sig, with GRID_POINTS - 1 steps a scored
+    period unless n is given."""
+    if not (f_sig > 0 and np.isfinite(f_sig)):
+        raise ValueError(f"signal frequency {f_sig!r} is not positive")
+    if int(periods) != periods or int(scored) != scored or not 0 < scored <= periods:
+        raise ValueError(f"scored periods {scored!r} not a whole number within the record's {periods!r}")
+    if n is None:
+        n = (GRID_POINTS - 1) * int(scored) + 1
+    lead = 0.5 * (periods - scored)
+    return np.linspace(lead / f_sig, (lead + scored) / f_sig, n)
 
 
 def _pair(ref, est):

@@ -120,8 +120,10 @@ in CI, as their rows require.
 
 ## Use
 
-On a machine with ngspice, Magic, Netgen, KLayout, the SKY130 kit under
-$PDK_ROOT, Python 3.11 and `signoff` (below), from a fresh clone:
+On a machine with ngspice, Magic, Netgen, KLayout, Icarus Verilog,
+Verilator, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3.11 and `signoff`
+(below), from a fresh clone:
 
     make run     # the main bench at typical, slow mode: prints ser_db and power_nw
     make test    # sets up .venv, runs the tests, signoff on every configuration, prints signoff/pending
@@ -131,7 +133,12 @@ OTA's layout on first use. `make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs
 one bench at one corner (in its own folder under build/sim/); `make layout`
 builds the OTA's GDS, `make layout-png` its picture; `make curve` rewrites
 docs/ideal-clocked-ser.md and its PNG; `make crossings` (outside CI, about
-4 minutes on 4 cores) rewrites docs/crossings.md.
+4 minutes on 4 cores) rewrites docs/crossings.md. `make lint` runs the
+encoder through Verilator and Yosys; `make datasheet` writes
+docs/datasheet.md and its curves from the last `make signoff`; `make sweep`
+(outside CI) runs the model over input amplitude and frequency at tt and
+writes docs/model-sweep.md; `bash flow/encoder_flow.sh` takes the encoder
+through the stock OpenROAD flow (flow/README.md).
 
 ## Sign-off
 
@@ -151,6 +158,9 @@ that failed is listed in signoff/pending; such a design is not signed off.
 | layout/ | the OTA's layout script (Magic) and its README |
 | benches/ | ngspice decks and their post scripts |
 | recon/ | reconstruction and measurements (Python, numpy, scipy) |
+| model/ | the real-number SystemVerilog model, its bench around the main bench's input, and the scripts that fit its parameters from the blocks' runs and run the model and encoder benches |
+| rtl/ | the interval encoder (synthesisable SystemVerilog) and its self-checking Icarus bench |
+| flow/ | the encoder's OpenROAD flow configuration, constraints and script |
 | tests/ | pytest tests; self-made cases in tests/cases/; planted faults in tests/faults/ |
 | scripts/ | generators (the ideal clocked IF curve, the crossings record, plots) |
 | crossings/ | the configuration with the four crossing corners (`make crossings`) |
