@@ -302,9 +302,9 @@ def read_cells(folder):
         if m and len(sub) > 1 and sub[0].lower() == ".subckt" and sub[1] == m.group(1):
             name = m.group(1)
             cells[name] = "extracted" if m.group(2) else "kit" if name.startswith("sky130_") else "schematic"
-    if not cells:
+    if not cells and any(ln.split()[:1] == [".subckt"] for ln in lines):
         raise DatasheetError(f"{rel(path)}: no cell headed '* NAME' above its .subckt")
-    return cells
+    return cells   # empty for a command that simulates no cell (the encoder's flow)
 
 
 def read_readme():
@@ -746,7 +746,7 @@ class Sheet:
             runs = sorted(printed)
             names = list(dict.fromkeys(n for r in runs for n in printed[r]))
             out += ("\n\nThe model's parameters and figures, as bench model printed them in each run "
-                    "(spec/model/RUN/run.log):\n\n" + table(
+                    "(spec/model/RUN/command.log):\n\n" + table(
                         ["figure", *runs], [[n, *(fmt(printed[r][n]) if n in printed[r] else DASH for r in runs)]
                                             for n in names]))
         else:
@@ -754,14 +754,14 @@ class Sheet:
         return out
 
     def printed(self, bench):
-        """{run folder: {name: value}} of the 'name = number' lines in a bench's run.log and post.log."""
+        """{run folder: {name: value}} of the 'name = number' lines in a bench's run.log and post.log (a deck) or command.log (a command)."""
         folder = os.path.join(self.run, "spec", bench)
         if not os.path.isdir(folder):
             return {}
         runs = {}
         for sub in sorted(os.listdir(folder)):
             found = {}
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = os.path.join(folder, sub, log)
                 if not os.path.isfile(path):
                     continue

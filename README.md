@@ -52,17 +52,22 @@ G1..G5 and what shows each fixed are in docs/review.md.
 
 ## Results
 
-All figures below come from one CI run (`bash .ci/run` on a clean clone,
-which runs `make test`: the tests, then `signoff run` on both
-configurations), on 2026-12-24 (49.3 minutes, ending SIGNOFF OPEN for appifm and SIGNOFF
-PASS for ifm_ota). What is extracted: the OTA is
-drawn, so every row below runs its **extracted** netlist (capacitance only,
-from signoff's Magic extraction of layout/ifm_ota.tcl) beside the
-**schematics** of the integrator, comparators and delay, which carry
-junction areas and estimated wire loads; signoff labels such mixed runs "on
-the schematic". The DRC, LVS and ota_gm_flat rows of signoff/ifm_ota.toml
-judge the drawn OTA alone. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low).
+All figures below come from one CI run (`bash .ci/run` on a clean clone of
+commit 9e6a379, which runs `make test`: the tests, then `signoff run` on both
+configurations), on 2026-12-24 (55.4 minutes, ending SIGNOFF OPEN for appifm,
+with comp_energy its one open row, and SIGNOFF PASS for ifm_ota). The
+datasheet, docs/datasheet.md, is generated from that run's folder by
+`make datasheet` (scripts/datasheet.py). What is extracted: the OTA is
+drawn, so every transistor row that holds the OTA runs its **extracted**
+netlist (capacitance only, from signoff's Magic extraction of
+layout/ifm_ota.tcl) beside the **schematics** of the integrator, comparators
+and delay, which carry junction areas and estimated wire loads; signoff
+labels such mixed runs "on the schematic". The model rows come from the
+**model** (model/ifm_model.sv in Icarus), with parameters fitted at each
+corner from the blocks' runs (the extracted OTA, the other blocks as
+schematics). The DRC, LVS and ota_gm_flat rows of signoff/ifm_ota.toml judge
+the drawn OTA alone. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
+res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low).
 
 | figure | limit | result | where |
 |---|---|---|---|
@@ -90,7 +95,16 @@ judge the drawn OTA alone. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 | power-up to a settled window | <= 50 / 5 ms | 5.0-6.4 ms (slow) / 2.33-2.46 ms (fast) | mode_change, ss_cold and ff_hot |
 | FAST change, OTA current within 1% | <= 5 ms (rising) / 50 ms (falling) | 3.22-3.89 ms (rising) / 2.27-3.58 ms (falling) | mode_change, ss_cold and ff_hot |
 | drawn OTA: DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; 176.1 x 230.9 um | signoff/ifm_ota.toml |
-| planted faults | caught | delay_pullup_gate_on_vss (runt), ota_layout_drain_swap (LVS) | faults |
+| model SER at tt against the transistors' (slow / fast) | within 3 dB | 36.4 / 36.4 dB against 34.9 / 36.7 dB: 1.51 / 0.31 dB apart | model and main, tt (goals) |
+| model SER, every corner, both modes | >= 26 dB (project row) | 33.6 to 46.6 dB | model |
+| model spikes a signal period, every corner | 14-24 (project row) | 16-21 (main: 16-21) | model |
+| model SER, 16 periods scored on the central 14, ss_cold | >= 32 dB (stretch) | 40.5 / 41.9 dB | model_long |
+| input-referred noise, estimates from .noise (not a periodic noise analysis) | (printed) | OTA 43.8 / 65.9 uV rms in band; comparator 1.26 mV a decision | ota_noise, comp_noise, tt |
+| model SER with seeded noise of those sizes, one seed | (printed) | 47.0 / 36.0 dB | model, tt |
+| encoder bench: words against the model's decisions; unknowns after reset | 0; 0 | 0 of 134 words; 0 | encoder (Icarus), tt |
+| encoder through the stock OpenROAD flow (sky130hd), 5% derate: setup / hold slack | >= 0 ns | slow 10.0 / 0.328 ns, fast 9.97 / 0.125 ns | encoder_flow |
+| encoder routed: DRC and antenna violations | 0 | 0 | encoder_flow |
+| planted faults | caught | delay_pullup_gate_on_vss (runt), integ_unit_length_typo (model_spikes_per_period), encoder_rising_edge_sampling (encoder_bench), ota_layout_drain_swap (LVS) | faults |
 
 The SER of a two-period record moves by several dB with the signal's phase
 against the clock and with small changes of the design constants (tt, slow
@@ -104,17 +118,18 @@ of VTH. The blocks' shortest benches at the four crossings of the ranges are
 in docs/crossings.md (`make crossings`, outside CI): every row is met there
 but comp_energy (218.7 fJ at ff, 70 C, 1.98 V). Open items, each with its
 reason, are in signoff/pending (printed by `make test`): the comparator's
-energy, and the parts not built yet (the real-number model, the encoder and
-its flow, two of the four faults, the datasheet). docs/overrange.png shows
+energy and the run time. docs/overrange.png shows
 VINT, SPIKE and UNDER through the overload (overrange bench, ss_cold, slow
 mode, extracted OTA, a `signoff sim` run of 2026-12-24, drawn by
 scripts/overrange_plot.py).
 
 Run times on this project's 8-core machine: one main-bench run at one corner
-takes about 16 minutes on one thread with the extracted OTA (aim: 3 minutes;
-every decision resolved at reltol 1e-4, trtol 1); the whole CI took
-49.3 minutes (2,958 s) on 8 cores, above the 30 minutes aimed at: the 11 main-bench runs
-of the locked rows alone need two rounds of 8 cores. No locked row was moved
+takes about 16 minutes on one thread with the extracted OTA, 18-19 minutes
+with 8 runs side by side (aim: 3 minutes; every decision resolved at reltol
+1e-4, trtol 1); the whole CI took 55.4 minutes on 8 cores, above the 30
+minutes aimed at: the 11 main-bench runs of the locked rows alone need two
+rounds of 8 cores. A model run takes about 2 minutes (1.5 of them the
+blocks' decks), the encoder's flow about 3. No locked row was moved
 out of CI; the limit-case benches (overrange, runt, mode_change, under) stay
 in CI, as their rows require.
 

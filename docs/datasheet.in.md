@@ -113,6 +113,24 @@ clocked modulator:
 | comp_noise.vn_in_uv | comparator input-referred noise, estimate from .noise | {{figure:comp_noise.vn_in_uv}} |
 | model.ser_noise_db | the model's SER with the noise estimates | {{figure:model.ser_noise_db}} |
 
+How they are made: the OTA's figure is the input-referred rms of OUT and IPED
+together (the pedestal is integrated with the signal) from f_sig/16 to the
+reconstruction band 1.05 f_sig, with the 100 kOhm sources taken as noiseless
+(their noise is the sensor's) (benches/ota_noise.sp). The comparator's figure
+is a quasi-static estimate of its integration phase, .noise at frozen steps
+of the latch nodes' fall, weighted by the window's noise bandwidth, with the
+latch nodes' reset noise added (benches/comp_noise.sp, which lists what it
+leaves out); notes/noise-estimate.md. The model takes the OTA's noise as
+white at the density at f_sig, drawn 50 times a clock period, and the
+comparator's as one normal draw a decision, from one fixed seed.
+
+The SER with noise lies within the few dB by which a two-period record's
+SER moves anyway with the phase of the spikes against the clock
+(docs/ideal-clocked-ser.md); the comparator's noise, about a tenth of
+VINT's step a cycle, also acts as a dither of the firing cycle. One seed
+does not separate the two, so the figure bounds the effect of noise at
+this size, not a gain from it.
+
 ## Real-number model
 
 {{generated}}
@@ -123,6 +141,11 @@ corner, and is held within 3 dB of the transistors' SER at typical in both
 modes (the goals below).
 
 {{model}}
+
+The model over input amplitude and frequency at tt (`make sweep`, outside
+CI, with the figures and the run that made them): docs/model-sweep.md.
+
+![model-sweep.png](model-sweep.png)
 
 ## Interval encoder
 
@@ -151,6 +174,11 @@ under from the modulator; word[11:0] and strobe to the processor.
 The encoder's bench, reset test and flow figures:
 
 {{encoder}}
+
+The encoder as routed by the stock OpenROAD flow (sky130hd; flow/README.md
+names the run that drew it):
+
+![ifm_encoder-layout.png](ifm_encoder-layout.png)
 
 ## Layout
 
