@@ -1,6 +1,7 @@
 """Generates the layout PNG of a drawn block (docs/ifm_ota-layout.png) from its GDS.
 
     python scripts/layout_png.py build/layout/ifm_ota.gds docs/ifm_ota-layout.png
+    python scripts/layout_png.py 6_final.gds docs/ifm_encoder-layout.png 500
 
 Needs the klayout module (KLayout's own Python or the klayout wheel). Colours
 from the kit's layer properties (sky130A.lyp) when $PDK_ROOT is set.
@@ -13,7 +14,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 # drawn layers worth seeing at block scale: wells, diffusion, poly, li, metals
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
+# 1 to 5 (met4 and met5 carry a routed block's power straps)
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
+         (71, 20), (72, 20)}
 
 
 def main(gds, png, width=900):
@@ -37,6 +40,6 @@ def main(gds, png, width=900):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: layout_png.py LAYOUT.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout_png.py LAYOUT.gds OUT.png [WIDTH_PX]")
+    main(sys.argv[1], sys.argv[2], *(int(a) for a in sys.argv[3:]))

@@ -69,9 +69,9 @@ check after routing, plus markers of the KLayout DRC of the GDS).
 
 The layout picture comes from the final GDS:
 
-    $PYTHON_EXE -c "import sys; sys.path.insert(0, 'scripts'); import layout_png; \
-        layout_png.main(sys.argv[1], 'docs/ifm_encoder-layout.png', width=500)" \
-        build/encoder_flow/results/sky130hd/ifm_encoder/base/6_final.gds
+    $PYTHON_EXE scripts/layout_png.py \
+        build/encoder_flow/results/sky130hd/ifm_encoder/base/6_final.gds \
+        docs/ifm_encoder-layout.png 500
 
 ## Last run
 
@@ -91,8 +91,9 @@ configuration gave the same figures and layout.
 
 Routed: die 108.5 x 108.5 um, 428 logic cells (82 flops, 289 gates, 7
 inverters, 34 repair buffers, 16 clock buffers and inverters), 41% of the
-core, 8.1 mm of wire; docs/ifm_encoder-layout.png (drawn layers up to met3;
-the power straps on met4 and met5 are not shown).
+core, 8.1 mm of wire. docs/ifm_encoder-layout.png shows the final GDS of
+the CI run of 2026-12-24 (commit 9e6a379, the same figures), drawn layers
+up to met5.
 
 Not run here: the flow's `make lvs` (it fails as installed), sign-off's own
 timing (its own extraction with max RC at the slow and min RC at the fast
