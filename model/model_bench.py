@@ -200,6 +200,13 @@ def read_spike_log(path):
     return np.array(spikes, dtype=int)
 
 
+def spikes_per_period(k, mode, periods, scored, f_in=None):
+    """Spikes a period of f_in (default f_sig) on the central `scored` periods."""
+    f_in = mode.f_sig if f_in is None else f_in
+    lead, end = 0.5 * (periods - scored) / f_in, 0.5 * (periods + scored) / f_in
+    return np.count_nonzero((k * mode.T >= lead) & (k * mode.T < end)) / scored
+
+
 def score(k, mode, periods, scored, amp=AMPLITUDE, f_in=None):
     """SER of the spikes against a sine of amp at f_in (default f_sig), on the
     central `scored` of `periods` periods of f_in, in the mode's band."""
@@ -246,9 +253,7 @@ def main(argv=None):
     params_path, mode = fit_model(run_dir, fast)
 
     k = run_model(run_dir, params_path, mode, a.periods, False, "clean")
-    lead, end = 0.5 * (a.periods - a.scored), 0.5 * (a.periods + a.scored)
-    central = np.count_nonzero((k * mode.T >= lead / mode.f_sig) & (k * mode.T < end / mode.f_sig))
-    print(f"spikes_per_period = {central / a.scored:.6g}")
+    print(f"spikes_per_period = {spikes_per_period(k, mode, a.periods, a.scored):.6g}")
     print(f"ser_db = {score(k, mode, a.periods, a.scored):.6g}")
     if a.noise:
         kn = run_model(run_dir, params_path, mode, a.periods, True, "noise")

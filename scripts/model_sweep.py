@@ -34,9 +34,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
-import numpy as np  # noqa: E402
 
-from model.model_bench import read_spike_log, run_model, score  # noqa: E402
+from model.model_bench import run_model, score, spikes_per_period  # noqa: E402
 from recon import FAST, SLOW  # noqa: E402
 from recon.design import BAND_OVER_SIGNAL  # noqa: E402
 
@@ -106,12 +105,10 @@ def run_point(run_dir, params_path, mode, point, periods=PERIODS, scored=SCORED)
     k = run_model(run_dir, params_path, mode, periods, False, point.tag(mode), amp=amp, f_in=f_in)
     with open(os.path.join(run_dir, f"spikes_{point.tag(mode)}.log")) as f:
         under = sum(1 for line in f if line.startswith("under "))
-    lead, end = 0.5 * (periods - scored) / f_in, 0.5 * (periods + scored) / f_in
-    central = np.count_nonzero((k * mode.T >= lead) & (k * mode.T < end))
     ser = float(score(k, mode, periods, scored, amp=amp, f_in=f_in))
     if not math.isfinite(ser):
         raise ValueError(f"{point.tag(mode)}: SER {ser!r} is not a figure")
-    return Result(float(central / scored), under, ser)
+    return Result(float(spikes_per_period(k, mode, periods, scored, f_in)), under, ser)
 
 
 def signoff_params(out_dir, returncode, stdout):

@@ -29,6 +29,12 @@ times the bias.
                                                +---------------+   UNDER <-[buf]
 ```
 
+The diagram's figures: gm(0) 10.6 / 101 nS (ota_dc at tt) and tau_r
+9.4 / 1.1 us (main at tt, as recon/design.py takes them), slow / fast mode,
+from the CI run named under Results (extracted OTA); the under-range
+comparator's 25 mV is its design value (-23.6 to -32.6 mV over the corners,
+under bench, schematic).
+
 Blocks, one file each: cells/ifm_ota.spice, cells/ifm_integ.spice,
 cells/ifm_comp.spice, cells/ifm_under.spice (the under-range comparator, R6),
 cells/ifm_delay.spice; cells/ifm_top.spice wires them (benches .include it).
