@@ -1,5 +1,5 @@
 # appifm: build, run and check.
-#   make run     the main bench at typical, slow mode: prints SER and power
+#   make run     the main bench at typical, both speeds side by side: prints SER and power
 #   make test    unit tests, then signoff on every configuration, then the open items
 #   make curve   the ideal clocked IF's SER against spikes a period (docs/)
 #   make crossings  the blocks' shortest benches at the range's crossings (docs/, outside CI)
@@ -27,8 +27,10 @@ $(VENV)/.done: requirements.txt
 
 venv: $(VENV)/.done
 
+# Without --at: each row is judged on the run of its own speed. With --at
+# fast=0, signoff also judges the fast-speed rows on the slow run and exits 1.
 run: venv layout
-	signoff sim signoff/appifm.toml main --corner tt --at fast=0 --samples 0
+	signoff sim signoff/appifm.toml main --corner tt --samples 0 -j 2
 
 sim: venv layout
 	signoff sim signoff/appifm.toml $(BENCH) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(OUT)

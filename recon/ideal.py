@@ -87,3 +87,31 @@ def if_clocked(signal, theta, T, tau_r, t_end, t_start=0.0):
             return np.array(edges, dtype=int)
         edges.append(k)
         s = (k + 1) * T + tau_r
+
+
+def if_clocked_sub(signal, theta, T, t_end, t_start=0.0):
+    """Edge indices k of a clocked IF that subtracts a packet of theta after
+    each firing edge instead of resetting (SUB pin high).
+
+    Integration never stops, so the m-th crossing of the integral from
+    t_start is at m theta, and edge k fires when the integral up to k T
+    holds a packet more than those already taken.  A packet is taken at most
+    once a cycle: a crossing already passed fires at the next edge.  The
+    packet is taken whole at its edge, not at the sink's constant rate over
+    the cycle, because the comparator only looks at edges and by the next
+    one the sink has removed all of it, so the edges are the same.
+    Spikes whose edge lies up to t_end.
+    """
+    _check(signal, theta, t_end)
+    if not T > 0:
+        raise ValueError(f"clock period {T!r} is not positive")
+    edges = []
+    crossing = t_start
+    while True:
+        crossing = _crossing(signal, theta, crossing)
+        k = int(np.ceil(crossing / T))
+        if edges:
+            k = max(k, edges[-1] + 1)
+        if k * T > t_end:
+            return np.array(edges, dtype=int)
+        edges.append(k)

@@ -12,9 +12,10 @@ ref by least squares (the gain and offset that the tag applies in use).
 import numpy as np
 
 from .sinc import reconstruct
-from .windows import windows_from_edges
+from .windows import sub_windows_from_edges, windows_from_edges
 
 GRID_POINTS = 2001
+RESET_MODES = ("basic", "sub")  # reset to VRST, or a packet subtracted (SUB pin)
 
 
 def central_grid(f_sig, n=GRID_POINTS):
@@ -67,10 +68,15 @@ def ser_fit_db(ref, est):
     return ser_db(ref, a @ coef)
 
 
-def score_edges(k, mode, grid, ref):
+def score_edges(k, mode, grid, ref, reset="basic"):
     """SER with fit of the reconstruction from clock-edge indices k, as the
     tag makes it: nominal T, tau_r and tau_g of the mode, theta = 1, mid-bin
-    crossings; ref is the input on grid."""
-    start, end = windows_from_edges(k, mode.T, mode.tau_r, mode.tau_g)
+    crossings, the windows of the reset mode; ref is the input on grid."""
+    if reset == "basic":
+        start, end = windows_from_edges(k, mode.T, mode.tau_r, mode.tau_g)
+    elif reset == "sub":
+        start, end = sub_windows_from_edges(k, mode.T, mode.tau_g)
+    else:
+        raise ValueError(f"reset mode {reset!r} not one of {RESET_MODES}")
     x_hat = reconstruct(start, end, 1.0, mode.band)
     return ser_fit_db(ref, x_hat(grid))

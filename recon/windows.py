@@ -10,9 +10,18 @@ k_(i+1) and is taken mid-bin:
 
 The OTA's output lags its input by tau_g, so both ends move earlier by it.
 
+Charge-subtracting (SUB pin high): nothing is held.  A packet equal to theta
+is removed in the cycle after each firing edge, between two crossings, so
+the windows run from crossing to crossing, each taken mid-bin:
+
+    a_i = k_i T     - T/2 - tau_g
+    b_i = k_(i+1) T - T/2 - tau_g
+
+Windows that end on the edges instead delay the whole reconstruction by T/2.
+
 Unclocked (ideal integrate-and-fire): a_i = t_i + tau_r, b_i = t_(i+1).
 
-In both, integral of x(t) over [a_i, b_i] = theta.
+In each, integral of x(t) over [a_i, b_i] = theta.
 """
 
 import numpy as np
@@ -49,16 +58,32 @@ def _check_windows(start, end):
     return start, end
 
 
-def windows_from_edges(k, T, tau_r, tau_g=0.0):
-    """Windows (start, end) in s from the clock-edge indices k of the spikes."""
+def _check_edges(k, T, tau_g):
     arr = _check_sequence(k, "edge indices")
     if np.any(arr != np.round(arr)):
         raise ValueError("edge indices: not integers")
     if not (T > 0 and np.isfinite(T)):
         raise ValueError(f"clock period {T!r} is not positive")
-    if not (tau_r >= 0 and np.isfinite(tau_r) and np.isfinite(tau_g)):
-        raise ValueError(f"tau_r {tau_r!r} or tau_g {tau_g!r} not valid")
+    if not np.isfinite(tau_g):
+        raise ValueError(f"tau_g {tau_g!r} not valid")
+    return arr
+
+
+def windows_from_edges(k, T, tau_r, tau_g=0.0):
+    """Windows (start, end) in s from the clock-edge indices k of the spikes."""
+    arr = _check_edges(k, T, tau_g)
+    if not (tau_r >= 0 and np.isfinite(tau_r)):
+        raise ValueError(f"tau_r {tau_r!r} not valid")
     start = (arr[:-1] + 1.0) * T + tau_r - tau_g
+    end = arr[1:] * T - 0.5 * T - tau_g
+    return _check_windows(start, end)
+
+
+def sub_windows_from_edges(k, T, tau_g=0.0):
+    """Charge-subtracting windows (start, end) in s from the clock-edge
+    indices k of the spikes."""
+    arr = _check_edges(k, T, tau_g)
+    start = arr[:-1] * T - 0.5 * T - tau_g
     end = arr[1:] * T - 0.5 * T - tau_g
     return _check_windows(start, end)
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from recon import Tone, if_clocked, if_unclocked
+from recon import Tone, if_clocked, if_clocked_sub, if_unclocked
 
 
 def test_unclocked_constant_input():
@@ -41,8 +41,36 @@ def test_clocked_crossing_in_cycle_before_edge():
     assert np.all(before < theta) and np.all(at_edge >= theta)
 
 
+def test_sub_constant_input():
+    # T = 1 ms, crossings every 2.4 ms with nothing lost: 2.4, 4.8, 7.2, 9.6 ms
+    # -> edges 3, 5, 8, 10 (the basic mode's dead time gives 3, 7, 11)
+    x = Tone(1.0, 0.0, 20.0)
+    assert if_clocked_sub(x, 2.4e-3, 1e-3, t_end=11e-3).tolist() == [3, 5, 8, 10]
+
+
+def test_sub_takes_one_packet_a_cycle():
+    # crossings every 0.6 ms: one packet a cycle falls behind and fires at every edge
+    x = Tone(1.0, 0.0, 20.0)
+    assert if_clocked_sub(x, 0.6e-3, 1e-3, t_end=6e-3).tolist() == [1, 2, 3, 4, 5, 6]
+
+
+def test_sub_crossing_in_cycle_before_edge():
+    # the m-th crossing of m theta lies in ((k_m - 1) T, k_m T]
+    x = Tone(0.22, 0.1, 20.0, 2.1)
+    theta, T = 3e-4, 100e-6
+    k = if_clocked_sub(x, theta, T, t_end=0.1)
+    assert 60 < k.size < 80
+    m = np.arange(1, k.size + 1)
+    assert np.all(x.window_integrals(0.0, (k - 1) * T) < m * theta)
+    assert np.all(x.window_integrals(0.0, k * T) >= m * theta)
+
+
 def test_rejects_input_that_reaches_zero():
     with pytest.raises(ValueError):
         if_unclocked(Tone(0.1, 0.1, 20.0), 1e-4, 1e-5, 0.1)
     with pytest.raises(ValueError):
         if_clocked(Tone(0.22, 0.1, 20.0), 0.0, 1e-4, 1e-5, 0.1)
+    with pytest.raises(ValueError):
+        if_clocked_sub(Tone(0.05, 0.1, 20.0), 1e-4, 1e-4, 0.1)
+    with pytest.raises(ValueError):
+        if_clocked_sub(Tone(0.22, 0.1, 20.0), 1e-4, 0.0, 0.1)

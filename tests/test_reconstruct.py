@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from recon import (FAST, SLOW, Tone, central_grid, if_clocked, if_unclocked, integral_matrix,
-                   reconstruct, score_edges, ser_db, ser_fit_db, windows_from_edges,
-                   windows_from_times)
+from recon import (FAST, SLOW, Tone, central_grid, if_clocked, if_clocked_sub, if_unclocked,
+                   integral_matrix, reconstruct, score_edges, ser_db, ser_fit_db,
+                   windows_from_edges, windows_from_times)
 
 PEDESTAL, AMP = 0.22, 0.1
 GM = {"slow": 10e-9, "fast": 100e-9}
@@ -124,6 +124,78 @@ def test_clocked_if_scores_as_the_budget_says():
     x, theta, grid = setup(SLOW)
     k = if_clocked(x, theta, SLOW.T, SLOW.tau_r, 2 / SLOW.f_sig)
     assert 30 < score_edges(k, SLOW, grid, x(grid)) < 45
+
+
+# ---------------------------------------------------------------- charge-subtracting mode
+
+PHASES = 2 * np.pi * np.arange(6) / 6
+
+
+def sub_edges(mode, phase):
+    """Edges of the ideal clocked SUB modulator behind an OTA that lags by
+    the mode's tau_g; about 24 spikes a period."""
+    lagged = Tone(PEDESTAL, AMP, mode.f_sig, phase - 2 * np.pi * mode.f_sig * mode.tau_g)
+    x, theta, grid = setup(mode, phase)
+    return if_clocked_sub(lagged, theta, mode.T, 2 / mode.f_sig), x(grid), grid
+
+
+def mean_ser(sers):
+    """SER of the mean error power over the phases."""
+    return -10 * np.log10(np.mean(10 ** (-np.asarray(sers) / 10)))
+
+
+@pytest.mark.parametrize("mode", [SLOW, FAST], ids=["slow", "fast"])
+def test_sub_mode_reaches_40_db(mode):
+    # 43.1-54.1 dB slow, 44.5-58.3 dB fast
+    for phase in PHASES:
+        k, ref, grid = sub_edges(mode, phase)
+        assert score_edges(k, mode, grid, ref, reset="sub") >= 40
+
+
+@pytest.mark.parametrize("mode", [SLOW, FAST], ids=["slow", "fast"])
+def test_sub_windows_half_a_cycle_late_score_lower(mode):
+    # Windows on the edges delay the reconstruction by T/2, which caps it near
+    # 44 dB. They score lower at every phase, and their mean is 6.4 dB (slow)
+    # and 5.2 dB (fast) lower.
+    late = dataclasses.replace(mode, tau_g=mode.tau_g - mode.T / 2)
+    ser, ser_late = [], []
+    for phase in PHASES:
+        k, ref, grid = sub_edges(mode, phase)
+        ser.append(score_edges(k, mode, grid, ref, reset="sub"))
+        ser_late.append(score_edges(k, late, grid, ref, reset="sub"))
+    assert np.all(np.array(ser_late) < np.array(ser))
+    assert mean_ser(ser_late) < 44.5
+    assert mean_ser(ser_late) < mean_ser(ser) - 4
+
+
+def swap_extreme_edges(k, mode):
+    """Swap the shortest and the longest interval of the central period."""
+    d = np.diff(k)
+    inside = np.flatnonzero((k[:-1] * mode.T >= 0.5 / mode.f_sig) & (k[1:] * mode.T <= 1.5 / mode.f_sig))
+    i, j = inside[np.argmin(d[inside])], inside[np.argmax(d[inside])]
+    assert d[j] > 2 * d[i]  # 37 and 14 cycles
+    d[[i, j]] = d[[j, i]]
+    return np.concatenate([[k[0]], k[0] + np.cumsum(d)])
+
+
+@pytest.mark.parametrize("mode", [SLOW, FAST], ids=["slow", "fast"])
+@pytest.mark.parametrize("phase", [0.0, 2.1])
+def test_sub_mode_swapped_interval_drops_below_20_db(mode, phase):
+    k, ref, grid = sub_edges(mode, phase)
+    assert score_edges(swap_extreme_edges(k, mode), mode, grid, ref, reset="sub") < 20
+
+
+@pytest.mark.parametrize("edges", [[], [3, 9], [3, 9, 9, 20], [3, 20, 9], [3, np.nan, 20], [3.5, 9, 20], "abc"])
+def test_sub_mode_garbled_edges_rejected(edges):
+    grid = central_grid(SLOW.f_sig)
+    with pytest.raises(ValueError):
+        score_edges(edges, SLOW, grid, np.sin(grid), reset="sub")
+
+
+def test_unknown_reset_mode_rejected():
+    k, ref, grid = sub_edges(SLOW, 0.0)
+    with pytest.raises(ValueError, match="reset mode"):
+        score_edges(k, SLOW, grid, ref, reset="SUB")
 
 
 def test_modes_scale_by_ten():

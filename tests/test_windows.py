@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from recon import windows_from_edges, windows_from_times
+from recon import sub_windows_from_edges, windows_from_edges, windows_from_times
 
 T, TAU_R = 100e-6, 10e-6
 
@@ -19,6 +19,19 @@ def test_edge_windows_without_group_delay():
     start, end = windows_from_edges(np.array([10, 30, 45]), T, TAU_R)
     np.testing.assert_allclose(start, [1110e-6, 3110e-6], rtol=0, atol=1e-15)
     np.testing.assert_allclose(end, [2950e-6, 4450e-6], rtol=0, atol=1e-15)
+
+
+def test_sub_windows_by_hand():
+    # k = 3, 7, 12: k T - T/2 - tau_g to k' T - T/2 - tau_g, end to end
+    start, end = sub_windows_from_edges([3, 7, 12], T, tau_g=20e-6)
+    np.testing.assert_allclose(start, [230e-6, 630e-6], rtol=0, atol=1e-15)
+    np.testing.assert_allclose(end, [630e-6, 1130e-6], rtol=0, atol=1e-15)
+
+
+def test_sub_windows_without_group_delay():
+    start, end = sub_windows_from_edges(np.array([10, 11, 45]), T)
+    np.testing.assert_allclose(start, [950e-6, 1050e-6], rtol=0, atol=1e-15)
+    np.testing.assert_allclose(end, [1050e-6, 4450e-6], rtol=0, atol=1e-15)
 
 
 def test_time_windows_by_hand():
@@ -56,6 +69,12 @@ def test_garbled_edges_rejected(edges):
         windows_from_edges(edges, T, TAU_R)
 
 
+@pytest.mark.parametrize("edges", GARBLED + [pytest.param([1.5, 3.0, 6.0], id="not-integer")])
+def test_garbled_edges_rejected_in_sub_mode(edges):
+    with pytest.raises(ValueError):
+        sub_windows_from_edges(edges, T)
+
+
 def test_window_shorter_than_zero_rejected():
     # tau_r longer than the gap between two spikes
     with pytest.raises(ValueError, match="window 1"):
@@ -69,3 +88,7 @@ def test_bad_constants_rejected():
         windows_from_edges([3, 7, 12], T, -1e-6)
     with pytest.raises(ValueError):
         windows_from_times([1e-3, 2e-3, 3e-3], np.nan)
+    with pytest.raises(ValueError):
+        sub_windows_from_edges([3, 7, 12], -T)
+    with pytest.raises(ValueError):
+        sub_windows_from_edges([3, 7, 12], T, np.inf)
