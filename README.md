@@ -129,6 +129,13 @@ VINT, SPIKE and UNDER through the overload (overrange bench, ss_cold, slow
 mode, extracted OTA, a `signoff sim` run of 2026-12-24, drawn by
 scripts/overrange_plot.py).
 
+The reconstruction also holds the windows of the charge-subtracting mode
+(recon/windows.py: from k_i T - T/2 - tau_g to k_(i+1) T - T/2 - tau_g) and
+an ideal clocked modulator of that mode (recon/ideal.py), with tests on
+known answers; the mode itself is not built on transistors yet (signoff/pending).
+
+Where a main run's time goes is in notes/main-bench-cost.md: 328 time points
+a cycle at tt, slow mode, 71% of them within 20 ns of the clock's two edges.
 Run times on this project's 8-core machine: one main-bench run at one corner
 takes about 16 minutes on one thread with the extracted OTA, 18-19 minutes
 with 8 runs side by side (aim: 3 minutes; every decision resolved at reltol
@@ -146,11 +153,14 @@ Verilator, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under
 $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3.11 and `signoff`
 (below), from a fresh clone:
 
-    make run     # the main bench at typical, slow mode: prints ser_db and power_nw
+    make run     # the main bench at typical, both speeds side by side: prints ser_db and power_nw
     make test    # sets up .venv, runs the tests, signoff on every configuration, prints signoff/pending
 
 Both create the virtual environment .venv from requirements.txt and build the
-OTA's layout on first use. `make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs
+OTA's layout on first use. `make run` takes about 20 minutes on two cores and
+judges each row on the run of its own speed; with `--at fast=0` signoff
+also judges the fast-speed rows on the slow run and exits 1 (listed in
+signoff/pending as a fault of the tool). `make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs
 one bench at one corner (in its own folder under build/sim/); `make layout`
 builds the OTA's GDS, `make layout-png` its picture; `make curve` rewrites
 docs/ideal-clocked-ser.md and its PNG; `make crossings` (outside CI, about
