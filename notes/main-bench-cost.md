@@ -50,9 +50,19 @@ other runs, so seconds are only a guide; counts are what we compare.
 | trtol 1, trap | 11,111 | 2,557 | 663 |
 | trtol 1, step limit T/20 | 13,749 | 3,031 | 887 |
 
-chgtol 1e-13 (ngspice's default is 1e-14) cuts the iterations by 43%: the
-latches' nodes hold a few fC, below the default, so their truncation error
-is judged against an absolute charge floor that is tighter than needed.
-It is not taken yet: a looser setting is only taken once a whole record
-at every corner keeps bad_decisions at 0 and gives the same spike edges
-as the deck's present settings at tt in both speeds.
+chgtol 1e-13 (ngspice's default is 1e-14) cuts the iterations by 43% on
+10 cycles: the latches' nodes hold a few fC, below the default, so their
+truncation error is judged against the absolute charge floor. On the whole
+record at tt it took 798,070 iterations and 184,850 accepted points in slow
+mode (56% of the deck's), but it is **not taken**:
+
+- slow mode: 3 of 999 decisions contradicted VINT - VTH by more than 1 mV,
+  and after the FIRE pulse that ended at 11.2 ms RST did not fall before
+  the next spike, so the post script refused the record;
+- fast mode: bad_decisions 0 of 999, 18 spikes a period, SER 36.75 dB
+  (the deck's present settings gave 36.7 dB in the CI run of 9e6a379),
+  tau_r 0.85-1.06 us.
+
+So the charge floor is part of what resolves the latch; a cheaper deck must
+come from fewer points at the edges by other means, never from a looser
+charge tolerance alone.
