@@ -54,7 +54,7 @@ chgtol 1e-13 (ngspice's default is 1e-14) cuts the iterations by 43% on
 10 cycles: the latches' nodes hold a few fC, below the default, so their
 truncation error is judged against the absolute charge floor. On the whole
 record at tt it took 798,070 iterations and 184,850 accepted points in slow
-mode (56% of the deck's), but it is **not taken**:
+mode (185 a cycle against the deck's 328), but it is **not taken**:
 
 - slow mode: 3 of 999 decisions contradicted VINT - VTH by more than 1 mV,
   and after the FIRE pulse that ended at 11.2 ms RST did not fall before
