@@ -157,7 +157,7 @@ $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3.11 and `signoff`
     make test    # sets up .venv, runs the tests, signoff on every configuration, prints signoff/pending
 
 Both create the virtual environment .venv from requirements.txt and build the
-OTA's layout on first use. `make run` takes about 20 minutes on two cores and
+OTA's layout on first use. `make run` runs one main run a speed, side by side, and
 judges each row on the run of its own speed; with `--at fast=0` signoff
 also judges the fast-speed rows on the slow run and exits 1 (listed in
 signoff/pending as a fault of the tool). `make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs
