@@ -36,13 +36,15 @@ class Tone:
         return self.primitive(np.asarray(end)) - self.primitive(np.asarray(start))
 
 
-def _check(signal, theta, t_end):
+def _check(signal, theta, t_end, T=None):
     if not signal.minimum > 0:
         raise ValueError("the input must stay above zero (add a pedestal)")
     if not (theta > 0 and np.isfinite(theta)):
         raise ValueError(f"theta {theta!r} is not positive")
     if not np.isfinite(t_end):
         raise ValueError("t_end not finite")
+    if T is not None and not T > 0:
+        raise ValueError(f"clock period {T!r} is not positive")
 
 
 def _crossing(signal, theta, s):
@@ -76,9 +78,7 @@ def if_clocked(signal, theta, T, tau_r, t_end, t_start=0.0):
     (k + 1) T + tau_r, where integration starts again.  Spikes whose edge
     lies up to t_end.
     """
-    _check(signal, theta, t_end)
-    if not T > 0:
-        raise ValueError(f"clock period {T!r} is not positive")
+    _check(signal, theta, t_end, T)
     edges = []
     s = t_start
     while True:
@@ -102,9 +102,7 @@ def if_clocked_sub(signal, theta, T, t_end, t_start=0.0):
     one the sink has removed all of it, so the edges are the same.
     Spikes whose edge lies up to t_end.
     """
-    _check(signal, theta, t_end)
-    if not T > 0:
-        raise ValueError(f"clock period {T!r} is not positive")
+    _check(signal, theta, t_end, T)
     edges = []
     crossing = t_start
     while True:
