@@ -1,9 +1,9 @@
 # appifm: build, run and check.
-#   make run     the main bench at typical, both speeds side by side: prints SER and power
+#   make run     the main bench at typical, both speeds and both reset modes side by side: prints SER and power
 #   make test    unit tests, then signoff on every configuration, then the open items
 #   make curve   the ideal clocked IF's SER against spikes a period (docs/)
 #   make crossings  the blocks' shortest benches at the range's crossings (docs/, outside CI)
-#   make sim BENCH=ota_dc CORNER=ss_cold FAST=1   one bench at one corner
+#   make sim BENCH=ota_dc CORNER=ss_cold FAST=1   one bench at one corner (SUB=0 or 1 for main, overrange, runt, mode_change)
 #   make lint    the encoder through Verilator (-Wall) and Yosys (read_slang)
 #   make datasheet  docs/datasheet.md and its curves from the last `make signoff`
 #   make sweep   the model's SER against amplitude and frequency at tt (docs/, outside CI)
@@ -15,8 +15,9 @@ export TMPDIR ?= /tmp
 BENCH ?= main
 CORNER ?= tt
 FAST ?= 0
+SUB ?=
 # one run folder a run: benches at other corners or by other workers never share it
-OUT ?= build/sim/$(BENCH)-$(CORNER)-fast$(FAST)
+OUT ?= build/sim/$(BENCH)-$(CORNER)-fast$(FAST)$(if $(SUB),-sub$(SUB))
 
 .PHONY: venv run test unit signoff pending curve sim crossings clean layout layout-png lint datasheet sweep
 
@@ -30,10 +31,10 @@ venv: $(VENV)/.done
 # Without --at: each row is judged on the run of its own speed. With --at
 # fast=0, signoff also judges the fast-speed rows on the slow run and exits 1.
 run: venv layout
-	signoff sim signoff/appifm.toml main --corner tt --samples 0 -j 2
+	signoff sim signoff/appifm.toml main --corner tt --samples 0 -j 4
 
 sim: venv layout
-	signoff sim signoff/appifm.toml $(BENCH) --corner $(CORNER) --at fast=$(FAST) --samples 0 --out $(OUT)
+	signoff sim signoff/appifm.toml $(BENCH) --corner $(CORNER) --at fast=$(FAST) $(if $(SUB),--at sub=$(SUB)) --samples 0 --out $(OUT)
 
 unit: venv lint
 	$(VENV)/bin/python -m pytest -q tests

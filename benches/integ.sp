@@ -3,7 +3,8 @@ integ: capacitance at the integrating node VINT, with its real loads
 * the delay cell holds it between spikes; VRST at {vrst} through 10 kOhm
 * with 20 pF), loaded as in ifm_top: the OTA's OUT and IPED (the OTA biased,
 * inputs at {vcm} through 100 kOhm), the comparator's INP, the under-range
-* comparator's INN (CLK held low by a kit inverter) and ifm_top's estimated
+* comparator's INN (CLK held low by a kit inverter), the idle sink (SUB and
+* FIRE low) and ifm_top's estimated
 * wire load (Cw_vint, 30 fF). VINT is held near mid-ramp (0.75 V) through
 * 10 MOhm. An AC current of 1 A into VINT gives Y = 1 / v(vint) = G + j w C,
 * so C = Im(Y) / w at 1 kHz, conductances left out.
@@ -33,6 +34,8 @@ Xdly vdd 0 dly_in dly_out idly ifm_delay
 Xck vdd 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 Xcmp vdd 0 vint vth clk fire fireb ifm_comp
 Xund vdd 0 vrst vint clk ufire ufireb ifm_under
+Xsublo vdd 0 0 vdd vdd sublo sky130_fd_sc_hd__inv_1
+Xsub vdd 0 vint ibias fire sublo ifm_sub
 Cw_vint vint 0 30f
 .control
 set num_threads=1

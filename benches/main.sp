@@ -6,6 +6,7 @@ main: the whole modulator, sine in, spikes out
 * their own supply: the power row counts the modulator alone.
 * The post script (benches/main_post.py) reads main.dat.
 .param fast=0
+.param sub=0
 .param tclk={100u - 90u*fast}
 .param fsig={20 + 180*fast}
 .param tstop={2/fsig}
@@ -32,14 +33,16 @@ Rrst vrst_s vrst 10k
 Crst vrst 0 20p
 Vfast fast_s 0 {fast*vdd}
 Rfast fast_s fast 1k
+Vsub sub_s 0 {sub*vdd}
+Rsub sub_s sub 1k
 * the modulator
-Xifm vdd 0 inp inn clk fast ibias vth vrst spike under ifm_top
+Xifm vdd 0 inp inn clk fast sub ibias vth vrst spike under ifm_top
 * SPIKE and UNDER loads: the encoder's inputs
 Xld spike 0 0 vddx vddx spike_n sky130_fd_sc_hd__inv_1
 Xldu under 0 0 vddx vddx under_n sky130_fd_sc_hd__inv_1
 .options reltol=1e-4 trtol=1 method=gear
 .tran 20n {tstop} 0 {tclk/50}
-.save v(clk) v(spike) v(under) v(fast) i(vdd) v(inp_s) v(inn_s) v(vdd) v(xifm.vint) v(vth) v(xifm.fire) v(xifm.rst)
+.save v(clk) v(spike) v(under) v(fast) i(vdd) v(inp_s) v(inn_s) v(vdd) v(xifm.vint) v(vth) v(xifm.fire) v(xifm.rst) v(sub)
 .control
 set num_threads=1
 run
@@ -57,7 +60,8 @@ let vint = v(xifm.vint)
 let vth = v(vth)
 let fire = v(xifm.fire)
 let rst = v(xifm.rst)
-wrdata main.dat clk spike fast isup sig vsup under vint vth fire rst
+let sub = v(sub)
+wrdata main.dat clk spike fast isup sig vsup under vint vth fire rst sub
 meas tran vint_max max vint
 meas tran vint_min min vint
 .endc

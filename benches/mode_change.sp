@@ -13,6 +13,7 @@ mode_change: power-up and FAST change of the whole modulator at zero input
 * still fired once on the extracted OTA at ss_cold (notes/mode-change-false-spikes.md).
 * The post script (benches/mode_change_post.py) reads mode_change.dat.
 .param fast=0
+.param sub=0
 .param tslow=100u tfast=10u
 * the first segment's period and length, then the second's
 .param per_a={tslow - 90u*fast} per_b={tfast + 90u*fast}
@@ -45,8 +46,11 @@ Crst vrst 0 20p
 * FAST: the power-up mode, following the supply, then the other mode at t_edge
 Vfast fast_s 0 PWL(0 0 100u {fast*vdd} {t_edge} {fast*vdd} {t_edge+100n} {(1-fast)*vdd})
 Rfast fast_s fast 1k
+* SUB static, rising with VDD
+Vsub sub_s 0 PWL(0 0 100u {sub*vdd})
+Rsub sub_s sub 1k
 * the modulator
-Xifm vdd 0 inp inn clk fast ibias vth vrst spike under ifm_top
+Xifm vdd 0 inp inn clk fast sub ibias vth vrst spike under ifm_top
 Xld spike 0 0 vddx vddx spike_n sky130_fd_sc_hd__inv_1
 Xldu under 0 0 vddx vddx under_n sky130_fd_sc_hd__inv_1
 .options reltol=1e-4 trtol=1 method=gear

@@ -9,6 +9,7 @@ overrange: the whole modulator through a negative overload (R6)
 * pedestal and threshold, then every window that UNDER did not mark is
 * judged against them.
 .param fast=0
+.param sub=0
 .param tclk={100u - 90u*fast}
 * one sine period = 200 cycles: the 200 cycles before the overload span it,
 * so the clean windows there differ in length and fit both unknowns
@@ -41,8 +42,10 @@ Rrst vrst_s vrst 10k
 Crst vrst 0 20p
 Vfast fast_s 0 {fast*vdd}
 Rfast fast_s fast 1k
+Vsub sub_s 0 {sub*vdd}
+Rsub sub_s sub 1k
 * the modulator
-Xifm vdd 0 inp inn clk fast ibias vth vrst spike under ifm_top
+Xifm vdd 0 inp inn clk fast sub ibias vth vrst spike under ifm_top
 * SPIKE and UNDER loads: the encoder's inputs
 Xld spike 0 0 vddx vddx spike_n sky130_fd_sc_hd__inv_1
 Xldu under 0 0 vddx vddx under_n sky130_fd_sc_hd__inv_1

@@ -1,7 +1,8 @@
 runt: near-threshold decisions through comparator, delay and integrator
 * The modulator's decision path as in ifm_top: VINT on ifm_integ (C_int and
 * the reset switch), ifm_comp deciding VINT against VTH, ifm_delay on FIREB
-* driving the switch, SPIKE through the kit buffer into the encoder's input,
+* driving the switch through the kit OR gate with SUB, the sink (ifm_sub)
+* on VINT, SPIKE through the kit buffer into the encoder's input,
 * and ifm_ota biasing the delay (IDLY) and feeding OUT and IPED into VINT at
 * zero differential input. VINT is set by a bench source through 100 kOhm.
 * Each run is one clock edge at T/2 on a settled VINT (C_int charges for
@@ -29,6 +30,7 @@ runt: near-threshold decisions through comparator, delay and integrator
 .param fast=0
 .param T={100u - 90u*fast}
 .param lvl={vth}
+.param sub=0
 .csparam tper={T}
 .csparam vsup={vdd}
 .csparam vthr={vth}
@@ -50,6 +52,8 @@ Rrst vrst_s vrst 10k
 Crst vrst 0 20p
 Vfast fast_s 0 {fast*vdd}
 Rfast fast_s fast 1k
+Vsub sub_s 0 {sub*vdd}
+Rsub sub_s sub 1k
 * OTA inputs at the common mode through 100 kOhm (zero differential input)
 Vcm cm_s 0 {vcm}
 Rip cm_s inp 100k
@@ -61,7 +65,9 @@ Rlev vlev vint 100k
 Xota vdd 0 inp inn vint vint idly ibias fast ifm_ota
 Xint 0 vint vrst rst ifm_integ
 Xcmp vdd 0 vint vth clk fire fireb ifm_comp
-Xdly vdd 0 fireb rst idly ifm_delay
+Xrel fireb sub 0 0 vdd vdd relb sky130_fd_sc_hd__or2_1
+Xdly vdd 0 relb rst idly ifm_delay
+Xsub vdd 0 vint ibias fire sub ifm_sub
 Xbuf fire 0 0 vdd vdd spike sky130_fd_sc_hd__buf_2
 Xld spike 0 0 vdd vdd spike_n sky130_fd_sc_hd__inv_1
 * the SR latch starts in "no spike" (both its inputs precharged high)

@@ -163,13 +163,15 @@ LAG_STEPS = (-20, 30)   # lag grid of group_delay, in clock periods
 FINE_STEPS = 50         # then steps of T / FINE_STEPS within a period of the best
 
 
-def group_delay(t, vint, rst, fire, sig, vsup, T):
+def group_delay(t, vint, release, fire, sig, vsup, T):
     """The OTA's group delay as the whole modulator shows it (s).
 
-    Each integration window runs from RST falling to the next FIRE rising.
-    VINT's rise from T/4 after RST falls to 3T/4 before FIRE rises (both
-    between clock edges, away from the reset switch's charge and the
-    comparators' kickback), over that time, is the window's mean current up
+    Each integration window runs from the fall of `release` to the next FIRE
+    rising: RST in the basic mode, where the switch lets VINT go, and FIRE
+    itself in the charge-subtracting mode, where the sink stops.  VINT's rise
+    from T/4 after that fall to 3T/4 before FIRE rises (both between clock
+    edges, away from the switch's or the sink's charge and the comparators'
+    kickback), over that time, is the window's mean current up
     to the factor C_int: a mean over time, whatever the solver's time grid.
     For each lag L on a grid of whole clock periods (LAG_STEPS), the mean of
     sig over the window moved L earlier is regressed against those slopes
@@ -177,11 +179,11 @@ def group_delay(t, vint, rst, fire, sig, vsup, T):
     steps of T / FINE_STEPS within a period of it, is the delay: positive
     when VINT's current lags sig.  Fails with fewer than 6 windows, or a best lag at the grid's edge.
     """
-    t, vint, rst, fire, sig, vsup = _series(t, vint, rst, fire, sig, vsup)
+    t, vint, release, fire, sig, vsup = _series(t, vint, release, fire, sig, vsup)
     if not T > 0:
         raise ValueError(f"clock period {T!r} not positive")
     half = 0.5 * vsup
-    r_fall = falling_edges(t, rst, half)
+    r_fall = falling_edges(t, release, half)
     f_rise = rising_edges(t, fire, half)
     lags = np.arange(LAG_STEPS[0], LAG_STEPS[1] + 1) * T
     prim = np.concatenate([[0.0], np.cumsum(0.5 * (sig[1:] + sig[:-1]) * np.diff(t))])

@@ -18,6 +18,10 @@ the windows run from crossing to crossing, each taken mid-bin:
     b_i = k_(i+1) T - T/2 - tau_g
 
 Windows that end on the edges instead delay the whole reconstruction by T/2.
+The balance needs a true crossing at each end, and a spike is one only when
+the cycle before it was seen without a spike.  A record that starts with
+VINT far above VTH (a burst of spikes on consecutive edges) is therefore
+taken from the first spike that follows a quiet cycle.
 
 Unclocked (ideal integrate-and-fire): a_i = t_i + tau_r, b_i = t_(i+1).
 
@@ -79,10 +83,20 @@ def windows_from_edges(k, T, tau_r, tau_g=0.0):
     return _check_windows(start, end)
 
 
+def first_crossing(k):
+    """Index into k of the first spike that follows a quiet cycle."""
+    arr = np.asarray(k)
+    quiet_before = np.concatenate([[arr[0] >= 1], np.diff(arr) >= 2])
+    if not np.any(quiet_before):
+        raise ValueError("edge indices: every spike follows a spike, so none is a crossing")
+    return int(np.argmax(quiet_before))
+
+
 def sub_windows_from_edges(k, T, tau_g=0.0):
     """Charge-subtracting windows (start, end) in s from the clock-edge
-    indices k of the spikes."""
+    indices k of the spikes, from the first crossing on."""
     arr = _check_edges(k, T, tau_g)
+    arr = _check_sequence(arr[first_crossing(arr):], "edge indices from the first crossing")
     start = arr[:-1] * T - 0.5 * T - tau_g
     end = arr[1:] * T - 0.5 * T - tau_g
     return _check_windows(start, end)

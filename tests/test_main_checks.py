@@ -126,6 +126,16 @@ def test_group_delay_known_answer(fast, share):
     assert _delay(cols, mode.T) == pytest.approx(share * mode.tau_g, abs=0.03 * mode.T)
 
 
+@pytest.mark.parametrize("fast", [False, True], ids=["slow", "fast"])
+@pytest.mark.parametrize("share", [1.0, 0.5, -0.5, 0.0], ids=["nominal", "half", "lead", "none"])
+def test_group_delay_between_packets_known_answer(fast, share):
+    # SUB mode: no reset, the windows run from FIRE falling (the sink stops)
+    mode = mode_for(fast)
+    cols, _ = make_cases.main_record(fast=fast, tau_g=share * mode.tau_g, sub=True)
+    got = group_delay(cols["time"], cols["vint"], cols["fire"], cols["fire"], cols["sig"], cols["vsup"], mode.T)
+    assert got == pytest.approx(share * mode.tau_g, abs=0.03 * mode.T)
+
+
 def test_group_delay_needs_windows():
     mode = mode_for(False)
     cols, _ = make_cases.main_record()
@@ -185,7 +195,7 @@ def test_main_post_bad_decision_is_printed(tmp_path):
     assert fig["bad_decisions"] == 1
 
 
-@pytest.mark.parametrize("column", ["rst", "vint", "under"])
+@pytest.mark.parametrize("column", ["rst", "vint", "under", "sub"])
 def test_main_post_missing_check_column_fails(tmp_path, column):
     cols, _ = make_cases.main_record()
     del cols[column]

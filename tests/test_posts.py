@@ -52,6 +52,44 @@ def test_main_post_figures(tmp_path, fast):
     assert 14 <= fig["spikes_per_period"] <= 30
 
 
+@pytest.mark.parametrize("fast", [False, True], ids=["slow", "fast"])
+def test_main_post_sub_mode_figures(tmp_path, fast):
+    _, truth = write_main(tmp_path, fast=fast, sub=True)
+    rc, fig, err = run("main_post.py", tmp_path)
+    assert rc == 0, err
+    mode = truth["mode"]
+    grid = central_grid(mode.f_sig)
+    ref = 0.1 * np.sin(2 * np.pi * mode.f_sig * grid)
+    expected = score_edges(truth["k"], mode, grid, ref, reset="sub")
+    assert fig["ser_db"] == pytest.approx(expected, abs=0.05)
+    # 49.5 / 55.1 dB; the basic windows on the same edges give 36.7 / 39.1 dB
+    assert fig["ser_db"] > score_edges(truth["k"], mode, grid, ref) + 10
+    assert fig["power_nw"] == pytest.approx(truth["power_nw"], rel=1e-5)
+    assert fig["spikes_per_period"] == truth["spikes_per_period"]
+    assert fig["bad_decisions"] == 0 and fig["decisions_judged"] == 999
+    assert fig["false_under"] == 0
+    assert fig["tau_g_us"] == pytest.approx(mode.tau_g * 1e6, abs=0.03 * mode.T * 1e6)
+    assert not any(name.startswith("tau_r") for name in fig)
+
+
+def test_main_post_sub_record_with_sub_pin_low_fails(tmp_path):
+    # RST never falls, so the basic mode finds no refractory delay
+    cols, _ = make_cases.main_record(sub=True)
+    cols["sub"] = np.zeros_like(cols["sub"])
+    make_cases.write_wrdata(str(tmp_path / "main.dat"), cols)
+    rc, fig, err = run("main_post.py", tmp_path)
+    assert rc != 0 and "ser_db" not in fig and "RST" in err
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rises", "falls"])
+def test_main_post_sub_pin_changing_fails(tmp_path, rising):
+    cols, _ = make_cases.main_record(sub=not rising)
+    cols["sub"][cols["time"] > 0.05] = 1.8 if rising else 0.0
+    make_cases.write_wrdata(str(tmp_path / "main.dat"), cols)
+    rc, fig, err = run("main_post.py", tmp_path)
+    assert rc != 0 and not fig and "SUB pin" in err
+
+
 def test_main_post_power_follows_supply(tmp_path):
     _, truth = write_main(tmp_path, vsup=1.62, i_idle=40e-9)
     rc, fig, err = run("main_post.py", tmp_path)

@@ -192,6 +192,31 @@ def test_sub_mode_garbled_edges_rejected(edges):
         score_edges(edges, SLOW, grid, np.sin(grid), reset="sub")
 
 
+def sub_edges_after_excess(mode, phase, excess):
+    """Edges of the ideal clocked SUB modulator that starts `excess` packets
+    above VTH: a packet at each edge whose integral holds one more."""
+    lagged = Tone(PEDESTAL, AMP, mode.f_sig, phase - 2 * np.pi * mode.f_sig * mode.tau_g)
+    x, theta, grid = setup(mode, phase)
+    edges, taken = [], 0
+    for k in range(int(round(2 / (mode.f_sig * mode.T))) + 1):
+        if lagged.primitive(k * mode.T) - lagged.primitive(0.0) + excess * theta >= (taken + 1) * theta:
+            edges.append(k)
+            taken += 1
+    return np.array(edges), x(grid), grid
+
+
+@pytest.mark.parametrize("mode", [SLOW, FAST], ids=["slow", "fast"])
+def test_sub_mode_start_burst_is_dropped(mode):
+    k, ref, grid = sub_edges_after_excess(mode, 0.0, 4.5)
+    assert list(k[:4]) == [0, 1, 2, 3]
+    k0, _, _ = sub_edges_after_excess(mode, 0.0, 0.0)
+    assert list(k0) == list(if_clocked_sub(
+        Tone(PEDESTAL, AMP, mode.f_sig, -2 * np.pi * mode.f_sig * mode.tau_g),
+        setup(mode)[1], mode.T, 2 / mode.f_sig))
+    # 47.3 / 44.0 dB; with the burst's windows kept, 23.2 / 22.5 dB
+    assert score_edges(k, mode, grid, ref, reset="sub") >= 40
+
+
 def test_unknown_reset_mode_rejected():
     k, ref, grid = sub_edges(SLOW, 0.0)
     with pytest.raises(ValueError, match="reset mode"):

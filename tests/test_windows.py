@@ -34,6 +34,23 @@ def test_sub_windows_without_group_delay():
     np.testing.assert_allclose(end, [1050e-6, 4450e-6], rtol=0, atol=1e-15)
 
 
+def test_sub_windows_from_the_first_crossing():
+    # a start on consecutive edges (VINT far above VTH) is no crossing
+    burst = sub_windows_from_edges([0, 1, 2, 3, 9, 14, 20], T)
+    settled = sub_windows_from_edges([9, 14, 20], T)
+    np.testing.assert_array_equal(burst, settled)
+    np.testing.assert_allclose(sub_windows_from_edges([0, 6, 9, 14], T)[0], [550e-6, 850e-6], rtol=0, atol=1e-15)
+    # edge 2 follows two quiet edges: a crossing, and so are the spikes after it
+    np.testing.assert_allclose(sub_windows_from_edges([2, 3, 9], T)[0], [150e-6, 250e-6], rtol=0, atol=1e-15)
+
+
+def test_sub_windows_need_a_crossing():
+    with pytest.raises(ValueError, match="crossing"):
+        sub_windows_from_edges([0, 1, 2, 3], T)
+    with pytest.raises(ValueError, match="at least"):
+        sub_windows_from_edges([0, 1, 2, 3, 9, 14], T)
+
+
 def test_time_windows_by_hand():
     start, end = windows_from_times([1e-3, 2.5e-3, 3e-3], TAU_R)
     np.testing.assert_allclose(start, [1.01e-3, 2.51e-3], rtol=1e-12)

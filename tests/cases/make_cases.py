@@ -14,7 +14,7 @@ import numpy as np
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 sys.path.insert(0, ROOT)
 
-from recon import Tone, if_clocked, mode_for  # noqa: E402
+from recon import Tone, if_clocked, if_clocked_sub, mode_for  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -44,7 +44,7 @@ VRST = 0.6               # V
 
 
 def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
-                spike_high=None, spikes=True, tau_r=None, under_edges=(), tau_g=None):
+                spike_high=None, spikes=True, tau_r=None, under_edges=(), tau_g=None, sub=False):
     """Columns of a main-bench record from an ideal clocked IF, and its truth.
 
     The integrator sees the input lagged by tau_g (default: the mode's), as
@@ -58,6 +58,10 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
     nT+e of its spike's edge (past VTH once the crossing is passed), and
     sits at VRST from nT+3e until the next window starts.  UNDER is high in
     the cycles of under_edges.
+
+    With sub, the SUB pin is high and the modulator is the ideal clocked
+    SUB one: RST stays low, VINT integrates throughout, and a sink removes
+    SWING at a constant rate while FIRE is high, from kT+2e to (k+1)T+2e.
     """
     mode = mode_for(fast)
     T, f = mode.T, mode.f_sig
@@ -67,7 +71,12 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
     tau_r = mode.tau_r if tau_r is None else tau_r
     x = Tone(PEDESTAL, AMP, f, phase=-2 * np.pi * f * tau_g)
     theta = c_int * SWING / GM[fast]
-    k = if_clocked(x, theta, T, tau_r, n_cyc * T) if spikes else np.array([], dtype=int)
+    if not spikes:
+        k = np.array([], dtype=int)
+    elif sub:
+        k = if_clocked_sub(x, theta, T, n_cyc * T)
+    else:
+        k = if_clocked(x, theta, T, tau_r, n_cyc * T)
     state = np.zeros(n_cyc + 1)
     state[k[k <= n_cyc]] = 1.0
     prev = np.concatenate([[0.0], state[:-1]])
@@ -90,12 +99,17 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
     rst = np.append(rst, state[n_cyc])
     und = np.append(und, 0.0)
     isup = np.append(isup, -i_idle)
-    vint = np.full(t.shape, VRST)
-    starts = np.concatenate([[0.0], (k + 1) * T + tau_r])
-    stops = np.concatenate([k * T + 1.5 * e, [np.inf]])
-    for a, b in zip(starts, stops):
-        on = (t >= a) & (t <= b)
-        vint[on] = VRST + SWING * (x.primitive(t[on]) - x.primitive(a)) / theta
+    if sub:
+        rst = np.zeros_like(rst)
+        removed = np.sum(np.clip((t[:, None] - k[None, :] * T - 2 * e) / T, 0.0, 1.0), axis=1)
+        vint = VRST + SWING * ((x.primitive(t) - x.primitive(0.0)) / theta - removed)
+    else:
+        vint = np.full(t.shape, VRST)
+        starts = np.concatenate([[0.0], (k + 1) * T + tau_r])
+        stops = np.concatenate([k * T + 1.5 * e, [np.inf]])
+        for a, b in zip(starts, stops):
+            on = (t >= a) & (t <= b)
+            vint[on] = VRST + SWING * (x.primitive(t[on]) - x.primitive(a)) / theta
     cols = {
         "time": t,
         "clk": clk,
@@ -109,6 +123,7 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
         "vth": np.full(t.shape, VTH),
         "fire": spk * vsup,
         "rst": rst * vsup,
+        "sub": np.full(t.shape, vsup if sub else 0.0),
     }
     t0, t1 = 0.5 / f, 1.5 / f
     truth = {
@@ -117,7 +132,7 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
         # 500 whole triangles of area i_pulse * 3e / 2 in the central period
         "power_nw": vsup * (i_idle + i_pulse * 1.5 * e / T) * 1e9,
         "spikes_per_period": int(np.count_nonzero((k * T >= t0) & (k * T < t1))),
-        "tau_r_us": tau_r * 1e6,
+        "tau_r_us": None if sub else tau_r * 1e6,
         "false_under": sum(1 for u in under_edges if k.size and u >= k[0]),
     }
     return cols, truth

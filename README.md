@@ -52,6 +52,7 @@ G1..G5 and what shows each fixed are in docs/review.md.
 | INP, INN | 0.9 V common mode, 200 mVpp differential nominal, 300 mVpp linear | benches drive each through 100 kOhm |
 | CLK | full swing, 10 kHz (slow) or 100 kHz (fast) | the comparators decide on its rising edge |
 | FAST | static, 0 or VDD | after power-up or a change, the OTA's current settles within one period of the mode's signal (mode_change bench) |
+| SUB | static, 0 or VDD | VDD selects the charge-subtracting reset (ifm_sub): in the FIRE cycle a timed sink takes a fixed packet off C_int and RST stays low; 0 is the basic reset to VRST, and the sink then draws no current |
 | IBIAS | sinks a 2 nA reference drawn from VDD | counted in the power rows |
 | VTH, VRST | 0.9 V and 0.6 V bench levels | each decoupled by 20 pF on chip (one C_int of MIM) through 10 kOhm: the comparator's trip point moves by 0.4 mV against 1 nF (comp bench, notes/vth-decoupling.md), so no larger capacitor is needed |
 | SPIKE, UNDER | kit buffers (sky130_fd_sc_hd__buf_2) | one cycle high, starting within 100 ns of a rising CLK edge; sample them on the falling edge |
