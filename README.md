@@ -37,7 +37,8 @@ under bench, schematic).
 
 Blocks, one file each: cells/ifm_ota.spice, cells/ifm_integ.spice,
 cells/ifm_comp.spice, cells/ifm_under.spice (the under-range comparator, R6),
-cells/ifm_delay.spice; cells/ifm_top.spice wires them (benches .include it).
+cells/ifm_delay.spice, cells/ifm_sub.spice (the charge-subtracting sink,
+SUB mode); cells/ifm_top.spice wires them (benches .include it).
 The OTA is drawn: layout/ifm_ota.tcl (Magic, the kit's device generators;
 layout/README.md) builds it, and docs/ifm_ota-layout.png shows it. The limits
 are the locked ones in signoff/appifm.limits.toml and
@@ -52,7 +53,7 @@ G1..G5 and what shows each fixed are in docs/review.md.
 | INP, INN | 0.9 V common mode, 200 mVpp differential nominal, 300 mVpp linear | benches drive each through 100 kOhm |
 | CLK | full swing, 10 kHz (slow) or 100 kHz (fast) | the comparators decide on its rising edge |
 | FAST | static, 0 or VDD | after power-up or a change, the OTA's current settles within one period of the mode's signal (mode_change bench) |
-| SUB | static, 0 or VDD | VDD selects the charge-subtracting reset (ifm_sub): in the FIRE cycle a timed sink takes a fixed packet off C_int and RST stays low; 0 is the basic reset to VRST, and the sink then draws no current |
+| SUB | static, 0 or VDD | VDD selects the charge-subtracting reset (ifm_sub): in the FIRE cycle a timed sink takes a fixed packet off C_int and RST stays low; 0 is the basic reset to VRST, and the sink then draws at most 61 pA from VDD (sub bench, ff_hot) |
 | IBIAS | sinks a 2 nA reference drawn from VDD | counted in the power rows |
 | VTH, VRST | 0.9 V and 0.6 V bench levels | each decoupled by 20 pF on chip (one C_int of MIM) through 10 kOhm: the comparator's trip point moves by 0.4 mV against 1 nF (comp bench, notes/vth-decoupling.md), so no larger capacitor is needed |
 | SPIKE, UNDER | kit buffers (sky130_fd_sc_hd__buf_2) | one cycle high, starting within 100 ns of a rising CLK edge; sample them on the falling edge |
@@ -130,10 +131,46 @@ VINT, SPIKE and UNDER through the overload (overrange bench, ss_cold, slow
 mode, extracted OTA, a `signoff sim` run of 2026-12-24, drawn by
 scripts/overrange_plot.py).
 
-The reconstruction also holds the windows of the charge-subtracting mode
-(recon/windows.py: from k_i T - T/2 - tau_g to k_(i+1) T - T/2 - tau_g) and
-an ideal clocked modulator of that mode (recon/ideal.py), with tests on
-known answers; the mode itself is not built on transistors yet (signoff/pending).
+### Charge-subtracting mode (SUB = VDD)
+
+With SUB high, ifm_sub takes a fixed packet off C_int in the FIRE cycle
+instead of resetting VINT to VRST, so each spike's overshoot is kept. The
+sink is one unit of the OTA's reference device on IBIAS, a 1:10 PMOS mirror
+and 22 cascoded copies of the sink's diode unit, switched at their sources
+by FIRE and SUB and cut from VINT by a switch while idle. The reconstruction
+takes windows from crossing to crossing (recon/windows.py: from
+k_i T - T/2 - tau_g to k_(i+1) T - T/2 - tau_g, from the first spike that
+follows a quiet cycle, notes/sub-start-burst.md). The figures below come
+from `signoff sim` runs of commit 3bc9ca8 on 2026-12-24 (main at tt, and at
+ss_cold and ff_hot, with SUB = 1; the sub bench at the three corners and 10
+mismatch seeds at tt), extracted OTA and schematic blocks; the CI run named
+above predates the mode.
+
+| figure | limit | SUB mode | basic mode | where |
+|---|---|---|---|---|
+| SER, typical, slow / fast | >= 26 dB (project row) | 41.8 / 42.9 dB | 34.9 / 36.4 dB | main, tt |
+| SER, every corner, both speeds | >= 26 dB (project row) | 41.8 to 49.6 dB | 34.9 to 45.3 dB | main, 6 runs |
+| decisions against VINT - VTH (> 1 mV) | 0 | 0 of 999 in each run | 0 | main, every corner, both speeds |
+| UNDER in normal operation | 0 | 0 | 0 | main, every corner, both speeds |
+| spikes a signal period | (printed) | 30 to 33 | 18 | main |
+| supply power, typical, slow / fast | <= 100 nW / 1 uW | 32.1 / 281 nW | 28.0 / 237 nW | main, tt |
+| packet dV_p | 150-300 mV | 150.3 to 224.2 mV | | sub, every corner, both speeds |
+| VINT at a packet's end above VRST | >= -10 mV | +84 to +175 mV; 10 seeds +103 mV or more | | sub |
+| sink current over VINT 0.6-0.95 V | within 1% | 0.061 to 0.072% | | sub, every corner |
+| leakage from VINT, FIRE low | <= 10 pA | 0.10 to 0.23 pA | | sub, every corner |
+| supply current added, SUB high / low | <= 1.5 I_u / 100 pA | 1.04 to 1.19 I_u / 5.9 to 61 pA | | sub, every corner |
+
+The basic-mode figures at tt in this table come from the same day's main
+runs with the sink in place and SUB low (34.9 / 36.4 dB, against 34.9 /
+36.7 dB in the CI run above); the basic mode's range over the corners is
+the CI run's. The planted fault sub_enable_on_sub (the sink's enable gate on SUB
+in place of FIRE) drives the packet to 0.7 mV, and the sub bench catches
+it. Open for this mode (signoff/pending): its limit cases, the model in
+SUB mode, the multi-tone record and the datasheet's SUB figures. With
+mismatch the sink current over VINT moves by 1.4 to 9.3% (10 seeds at tt),
+against 0.07% at the corners; no row judges it. A packet's start moves by
+at most 16 mV with the overshoot, so even 9.3% over 0.35 V changes it by
+about 0.4%.
 
 Where a main run's time goes is in notes/main-bench-cost.md: 328 time points
 a cycle at tt, slow mode, 71% of them within 20 ns of the clock's two edges.
@@ -154,12 +191,15 @@ Verilator, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under
 $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3.11 and `signoff`
 (below), from a fresh clone:
 
-    make run     # the main bench at typical, both speeds side by side: prints ser_db and power_nw
+    make run     # the main bench at typical, both speeds and both reset modes side by side: prints ser_db and power_nw
     make test    # sets up .venv, runs the tests, signoff on every configuration, prints signoff/pending
 
 Both create the virtual environment .venv from requirements.txt and build the
-OTA's layout on first use. `make run` runs one main run a speed, side by side, and
-judges each row on the run of its own speed; with `--at fast=0` signoff
+OTA's layout on first use. `make run` runs four main runs side by side (each
+speed with SUB low and high) and judges each row on the run of its own speed
+and mode; on a clean clone of 3bc9ca8 with an empty HOME it exited 0 after
+13.7 minutes, 52 CPU-minutes, with the venv and layout built first
+(2026-12-24); with `--at fast=0` signoff
 also judges the fast-speed rows on the slow run and exits 1 (listed in
 signoff/pending as a fault of the tool). `make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs
 one bench at one corner (in its own folder under build/sim/); `make layout`
