@@ -70,8 +70,11 @@ Xdly vdd 0 relb rst idly ifm_delay
 Xsub vdd 0 vint ibias fire sub ifm_sub
 Xbuf fire 0 0 vdd vdd spike sky130_fd_sc_hd__buf_2
 Xld spike 0 0 vdd vdd spike_n sky130_fd_sc_hd__inv_1
-* the SR latch starts in "no spike" (both its inputs precharged high)
-.nodeset v(fire)=0 v(fireb)={vdd}
+* the SR latch starts in "no spike" (both its inputs precharged high). .ic
+* holds it there through the operating point: with the OR gate and the sink
+* on FIREB and FIRE, a nodeset alone let it settle with FIRE high.
+.ic v(fire)=0 v(fireb)={vdd}
+.nodeset v(relb)={vdd} v(rst)=0
 
 .save v(clk) v(vint) v(vth) v(spike) v(fireb) v(rst) v(xdly.d) v(xdly.y1)
 
