@@ -3,10 +3,11 @@
 #   make test    unit tests, then signoff on every configuration, then the open items
 #   make curve   the ideal clocked IF's SER against spikes a period (docs/)
 #   make crossings  the blocks' shortest benches at the range's crossings (docs/, outside CI)
-#   make sim BENCH=ota_dc CORNER=ss_cold FAST=1   one bench at one corner (SUB=0 or 1 for main, overrange, runt, mode_change)
+#   make sim BENCH=ota_dc CORNER=ss_cold FAST=1   one bench at one corner (SUB=0 or 1 for main, overrange, runt, powerup)
 #   make lint    the encoder through Verilator (-Wall) and Yosys (read_slang)
 #   make datasheet  docs/datasheet.md and its curves from the last `make signoff`
 #   make sweep   the model's SER against amplitude and frequency at tt (docs/, outside CI)
+#   make multitone  three tones on transistors (both reset modes side by side) and in the model, tt, slow (docs/multitone.md, outside CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
@@ -47,6 +48,10 @@ lint:
 # outside CI: the model at tt over input amplitude and frequency (docs/model-sweep.md)
 sweep: venv layout
 	$(VENV)/bin/python scripts/model_sweep.py
+
+# outside CI: three tones on transistors, both reset modes (docs/multitone.md)
+multitone: venv layout
+	$(VENV)/bin/python scripts/multitone.py
 
 # docs/datasheet.md and its PNGs from build/signoff/appifm (the last signoff run)
 datasheet: venv

@@ -1,13 +1,15 @@
 """Overrange bench post script (R6): UNDER against VINT, and the windows
 that UNDER did not mark against the pedestal and threshold fitted before the
-overload (recon/overrange.py).
+overload (recon/overrange.py), in the mode that the SUB pin selects.
 
 Reads $SIGNOFF_DIR/overrange.dat (wrdata: time clk spike under sig vint vth
-vrst fast vsup). Prints under_missed, under_false, bad_decisions and
+vrst fast sub vsup). Prints under_missed, under_false, bad_decisions and
 decisions_judged (the main comparator's decisions, read on SPIKE, against
-VINT - VTH), fit_windows, marked_windows, unmarked_wrong_windows, then
-recovery_cycles; exits non-zero on any failure, and when no good unmarked
-window follows the overload (then it prints no recovery_cycles).
+VINT - VTH), low_edges (edges with VINT below VRST - 50 mV, at least one),
+fit_windows, marked_windows, must_mark_windows, wrong_windows,
+unmarked_wrong_windows, worst_miss_ratio, then recovery_cycles; exits
+non-zero on any failure, and when no good unmarked window follows the
+overload (then it prints no recovery_cycles).
 """
 
 import os
@@ -19,9 +21,17 @@ import numpy as np  # noqa: E402
 
 from recon import mode_for  # noqa: E402
 from recon.measure import bad_decisions, read_wrdata  # noqa: E402
-from recon.overrange import under_figures, window_figures  # noqa: E402
+from recon.overrange import under_figures, under_low_edges, window_figures  # noqa: E402
 
-COLUMNS = ["time", "clk", "spike", "under", "sig", "vint", "vth", "vrst", "fast", "vsup"]
+COLUMNS = ["time", "clk", "spike", "under", "sig", "vint", "vth", "vrst", "fast", "sub", "vsup"]
+
+
+def static_pin(d, name):
+    """A pin's level, which must not change during the record."""
+    above = d[name] > 0.5 * d["vsup"]
+    if not (np.all(above) or not np.any(above)):
+        raise ValueError(f"{name.upper()} pin changes during the record")
+    return bool(above[0])
 
 
 def main():
@@ -29,10 +39,8 @@ def main():
     if not run_dir:
         raise ValueError("SIGNOFF_DIR not set")
     d = read_wrdata(os.path.join(run_dir, "overrange.dat"), COLUMNS)
-    above = d["fast"] > 0.5 * d["vsup"]
-    if not (np.all(above) or not np.any(above)):
-        raise ValueError("FAST pin changes during the record")
-    mode = mode_for(bool(above[0]))
+    mode = mode_for(static_pin(d, "fast"))
+    sub = static_pin(d, "sub")
     fig = under_figures(d["time"], d["clk"], d["under"], d["vint"], d["vrst"], d["vsup"], mode.T)
     for name in ["under_missed", "under_false"]:
         print(f"{name} = {fig[name]}")
@@ -40,9 +48,16 @@ def main():
     print(f"bad_decisions = {bad}")
     print(f"decisions_judged = {judged}")
     sys.stdout.flush()
-    fig = window_figures(d["time"], d["clk"], d["spike"], d["under"], d["sig"], d["vsup"], mode)
-    for name in ["fit_windows", "marked_windows", "unmarked_wrong_windows"]:
+    k_low = under_low_edges(d["time"], d["clk"], d["vint"], d["vrst"], d["vsup"], mode.T)
+    print(f"low_edges = {k_low.size}")
+    sys.stdout.flush()
+    if k_low.size == 0:
+        raise ValueError("no edge with VINT below VRST - 50 mV: the overload tests no UNDER")
+    fig = window_figures(d["time"], d["clk"], d["spike"], d["under"], d["sig"], d["vsup"], mode, sub, k_low)
+    for name in ["fit_windows", "marked_windows", "must_mark_windows", "wrong_windows",
+                 "unmarked_wrong_windows"]:
         print(f"{name} = {fig[name]}")
+    print(f"worst_miss_ratio = {fig['worst_miss_ratio']:.3f}")
     sys.stdout.flush()
     if fig["recovery_cycles"] is None:
         raise ValueError("no unmarked window after the overload meets the threshold")

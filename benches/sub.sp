@@ -27,11 +27,12 @@ Xdin 0 0 0 vdd vdd dly_in sky130_fd_sc_hd__inv_1
 Xdly vdd 0 dly_in dly_out idly ifm_delay
 
 * ---- INTEGRATOR, STARTED AT VTH
-* its own switch holds VINT at the vth level until just before FIRE rises
+* its own switch holds VINT at the vth level until just before each FIRE cycle
 Vhold hold_s 0 {vth}
 Rhold hold_s hold 10k
 Chold hold 0 20p
-Vrstb rstb 0 pwl(0 0 {1.98*T} 0 {1.98*T + 2n} {vdd})
+Vrstb rstb 0 pwl(0 0 {1.98*T} 0 {1.98*T + 2n} {vdd} {4*T} {vdd} {4*T + 2n} 0 {13.98*T} 0
++ {13.98*T + 2n} {vdd})
 Xrst rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 Xint 0 vint hold rst ifm_integ
 * comparator loads on VINT, CLK held low
@@ -47,8 +48,11 @@ Xund vdd 0 vrstn vint clk ufire ufireb ifm_under
 Cw_vint vint 0 30f
 
 * ---- PACKET
-* FIRE one clock cycle wide from 2T, a kit inverter driving it, the SPIKE buffer loading it
-Vfireb fireb 0 pwl(0 {vdd} {2*T} {vdd} {2*T + 2n} 0 {3*T} 0 {3*T + 2n} {vdd})
+* FIRE one clock cycle wide from 2T and again from 14T, a kit inverter
+* driving it, the SPIKE buffer loading it. The second packet follows the
+* first by 11 idle cycles, as packets do in the modulator.
+Vfireb fireb 0 pwl(0 {vdd} {2*T} {vdd} {2*T + 2n} 0 {3*T} 0 {3*T + 2n} {vdd}
++ {14*T} {vdd} {14*T + 2n} 0 {15*T} 0 {15*T + 2n} {vdd})
 Xfire fireb 0 0 vdd vdd fire sky130_fd_sc_hd__inv_1
 Xspike fire 0 0 vdd vdd spike sky130_fd_sc_hd__buf_2
 Cw_fire fire 0 5f
@@ -84,7 +88,7 @@ Xoff_high vdd_off 0 vint_off_high ibias high sub_low ifm_sub
 
 .control
 set num_threads=1
-let tstop = 4*tper
+let tstop = 16*tper
 let tmax = tper/2000
 tran 2n $&tstop 0 $&tmax
 
@@ -112,6 +116,26 @@ if v_start > 0 and v_end > 0 and v_s0 > 0 and v_s1 > 0
   echo "vint_start_above_vrst_mv = $&vint_start_mv"
 else
   echo "error: VINT not measured around the packet"
+end
+
+* the second packet, measured as the first
+let t_a = 14*tper
+let t_b = 15.02*tper
+let t_c = 15.2*tper
+let t_d = 15.9*tper
+let v_a = -1
+let v_b = -1
+let v_c = -1
+let v_d = -1
+meas tran v_a find v(vint) at=$&t_a
+meas tran v_b find v(vint) at=$&t_b
+meas tran v_c find v(vint) at=$&t_c
+meas tran v_d find v(vint) at=$&t_d
+if v_a > 0 and v_b > 0 and v_c > 0 and v_d > 0
+  let dvp_idle11_mv = 1000*(v_a - v_b + (v_d - v_c)/(t_d - t_c)*(t_b - t_a))
+  echo "dvp_idle11_mv = $&dvp_idle11_mv"
+else
+  echo "error: VINT not measured around the second packet"
 end
 
 * the sink turning on: VINT's slope over the first 5% of the cycle against

@@ -1,7 +1,7 @@
 .subckt ifm_sub VDD VSS VINT IBIAS FIRE SUB
 
 * ---- CONTROL
-* kit cells: FIRE sees one and2 input
+* kit cells: FIRE sees one and2 and one nor2 input
 Xsubinv SUB VSS VSS VDD VDD subb sky130_fd_sc_hd__inv_1
 Xenable FIRE SUB VSS VSS VDD VDD en sky130_fd_sc_hd__and2_1
 
@@ -37,12 +37,41 @@ XMndiode ngate ngate nsrc VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd
 * always-on copy of a sink copy's source switches: equal drops
 XMndsw nsrc VDD nsw VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMndswlow nsw VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ngate held low with SUB low: the sink copies stay off in the basic mode
-XMngoff ngate subb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ngate held low while hold is high: the sink copies stay off in the basic mode
+XMngoff ngate hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The copies' edges kick ngate and ncas, which recover through I_u alone
 * (30 us slow without these capacitors). The capacitors dilute the kick.
-XCngate ngate VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=8 m=8
+XCngate ngate VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=6 m=6
+* Two of ngate's eight units sit on release, which rises one gate after
+* XMngoff lets go. The step lifts ngate by about a fifth of VDD, near its
+* level, so the first packet after SUB rises does not wait for I_u to charge
+* 10 pF. Long devices: a kit inverter here leaked 20 pA with SUB low at
+* ff_hot.
+XMrelp release hold VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreln release hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCkick ngate release sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
 XCncas ncas VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
+
+* ---- START
+* hold is set while SUB is low and cleared only while FIRE is low, so a SUB
+* edge inside a FIRE cycle leaves the sink off until that cycle ends. The
+* clear gate takes FIRE itself rather than en, because en rises after subb
+* falls on a slow SUB edge, and the glitch between them half cleared hold at
+* ss_cold.
+Xclear FIRE subb VSS VSS VDD VDD clear sky130_fd_sc_hd__nor2_1
+XMholdset hold SUB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Keeper: once cleared, hold stays driven low through every FIRE cycle
+* instead of resting on the leaker. Long, so the set switch overpowers it.
+XMholdkeep hold release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMholdclr hold clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* After a SUB edge inside a FIRE cycle, hold floats high on its capacitor
+* until FIRE falls. A leaker on IBIAS (I_u/100, L as XMref) would pull it low
+* in about 25 cycles in either speed, so with FIRE and SUB held high from the
+* start it rests low and the sink runs. Its switch is on the hold side, so
+* en's edges do not reach IBIAS through the leaker's gate.
+XMleaken hold en leakmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMleak leakmid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XChold hold VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1
 
 * ---- SINK
 * 22 copies of the diode's unit, each cascoded to the diode's drain voltage
@@ -71,6 +100,10 @@ Cw_sub SUB VSS 2f
 Cw_ibias IBIAS VSS 5f
 Cw_en en VSS 15f
 Cw_subb subb VSS 5f
+Cw_hold hold VSS 5f
+Cw_release release VSS 5f
+Cw_clear clear VSS 3f
+Cw_leakmid leakmid VSS 1f
 Cw_ngate ngate VSS 20f
 Cw_ncas ncas VSS 15f
 Cw_pgate pgate VSS 8f

@@ -15,8 +15,16 @@ Each figure comes from a block deck, as that deck prints it:
     t_under   under.delay_ns      CLK to UNDER
     vn_ota    ota_noise.vn_density_nv   input-referred density at f_sig
     vn_cmp    comp_noise.vn_in_uv       input-referred rms a decision
+    i_sink    sub.dvp_idle11_mv the packet on C_int, as c_int dvp / T
 
 and the corner's levels (VTH, VRST, VDD) and the mode's clock period.
+i_sink is asked for only for the SUB mode (sink=True). It is the sink's
+mean current over FIRE's cycle, not its settled current (sub.isink_na),
+because the sink reaches that only after a start of 20-50% of T
+(notes/model-sub-packet.md) and the comparator sees the packet whole.
+The packet is the sub bench's second one, 11 idle cycles after the first,
+because the sink starts harder the sooner it was last on, and in the
+modulator it was last on 9 to 27 cycles before.
 Nothing is defaulted: a missing figure is an error.
 """
 
@@ -38,6 +46,7 @@ FROM_RUNS = [
     ("vn_ota", "ota_noise", "vn_density_nv", 1e-9),
     ("vn_cmp", "comp_noise", "vn_in_uv", 1e-6),
 ]
+SINK = ("i_sink", "sub", "dvp_idle11_mv", 1e-3)   # scaled by c_int / t_clk
 NOISE_STEPS = 50   # OTA noise drawn 50 times a clock period
 
 # parameters printed by the benches, in readable units: (name, parameter, scale)
@@ -53,13 +62,15 @@ PRINTED = [
     ("t_under_ns", "t_under", 1e9),
     ("vn_ota_nv", "vn_ota", 1e9),
     ("vn_cmp_uv", "vn_cmp", 1e6),
+    ("i_sink_na", "i_sink", 1e9),
 ]
 
 
-def params_from_runs(figures, t_clk, vth, vrst, vdd):
-    """The model's scalar parameters; figures[bench][name] = value."""
+def params_from_runs(figures, t_clk, vth, vrst, vdd, sink=False):
+    """The model's scalar parameters; figures[bench][name] = value. With
+    sink, also the SUB mode's sink current, the packet over one period."""
     params = {}
-    for name, bench, figure, scale in FROM_RUNS:
+    for name, bench, figure, scale in FROM_RUNS + ([SINK] if sink else []):
         try:
             value = figures[bench][figure]
         except KeyError:
@@ -72,8 +83,10 @@ def params_from_runs(figures, t_clk, vth, vrst, vdd):
             raise ValueError(f"{name} = {value!r} is not a positive level")
         params[name] = value
     params["t_noise"] = t_clk / NOISE_STEPS
-    for name in ("c_int", "tau_g", "i_ped"):
-        if not params[name] > 0:
+    if sink:
+        params["i_sink"] *= params["c_int"] / t_clk
+    for name in ("c_int", "tau_g", "i_ped", "i_sink"):
+        if name in params and not params[name] > 0:
             raise ValueError(f"{name} = {params[name]!r} is not above zero")
     for name in ("t_spike", "t_under"):
         if not 1e-9 <= params[name] <= 100e-9:
@@ -115,4 +128,5 @@ def write_params(path, params, vid, iout, comment):
 
 def printed(params):
     """(name, value) pairs that the benches print, in readable units."""
-    return [(name, params[key] * scale) for name, key, scale in PRINTED]
+    return [(name, params[key] * scale) for name, key, scale in PRINTED
+            if key in params or key != SINK[0]]

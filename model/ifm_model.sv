@@ -4,13 +4,17 @@
 //   tau_g di_ota/dt = I_out(v_in + v_n) - i_ota        the OTA's lag (R4)
 //   fire_k  = VINT(kT) - VTH - v_os,cmp + v_n,cmp > 0  at each rising CLK edge
 //   under_k = VINT(kT) - VRST < v_under
-//   fire_k: VINT held at VRST from kT + t_rst_on to (k+1)T + tau_r
+//   fire_k, SUB low:  VINT held at VRST from kT + t_rst_on to (k+1)T + tau_r
+//   fire_k, SUB high: C_int dVINT/dt gains -I_sink from kT + t_spike to the
+//                     first edge without a spike, plus t_spike (FIRE's cycle)
 //   SPIKE = fire_k and UNDER = under_k from kT + t_spike / t_under for one cycle
 //
 // I_out(v) is the OTA's measured DC transfer (a table from ota_dc, offset
 // and odd and even order terms included, held at its ends beyond the
 // sweep), I_ped its pedestal; every constant comes from the parameter file
 // (+params=FILE, written by model/fit_params.py from the blocks' own runs).
+// i_sink, the sink's mean current over FIRE's cycle (the sub bench's packet
+// times C_int / T), is needed with SUB high only.
 // Noise (+noise=1, +seed=N): v_n is white with the OTA's in-band density,
 // drawn every t_noise; v_n,cmp is drawn once a decision.
 // The model integrates exactly between events (VINT's charge and the lag's
@@ -18,6 +22,7 @@
 `timescale 1ns/1ps
 module ifm_model (
   input  wire  clk,
+  input  wire  sub,       // charge-subtracting reset; left open, the basic reset
   input  real  vin,       // differential input, V
   output logic spike,
   output logic under,
@@ -29,6 +34,8 @@ module ifm_model (
   real t_clk, vth, vrst, vdd, c_int, i_ped, tau_g, tau_r, t_rst_on;
   real v_os_cmp, t_spike, t_under, v_under;
   real vn_ota, vn_cmp, t_noise;
+  real i_sink;
+  logic have_sink;
   real ota_v [MAX_POINTS];
   real ota_i [MAX_POINTS];
   int  ota_n;
@@ -39,6 +46,8 @@ module ifm_model (
   real v_held;        // input held since t_last
   real v_noise;       // OTA input noise held since t_last
   logic resetting;    // VINT held at VRST
+  logic sinking;      // the sink takes i_sink off VINT
+  logic sink_q;
   logic rst_on_q, rst_off_q;
   int  edge_k;         // rising edges since time 0 (the first is edge 0)
   logic fire_k, under_k; // this edge's decisions, as the spike log has them
@@ -70,6 +79,7 @@ module ifm_model (
       target = i_out(v_held + v_noise);
       decay = $exp(-dt / tau_g);
       charge = i_ped * dt + target * dt + (i_lag - target) * tau_g * (1.0 - decay);
+      if (sinking) charge = charge - i_sink * dt;
       i_lag = target + (i_lag - target) * decay;
       if (resetting) vint = vrst;
       else vint = vint + charge / c_int;
@@ -86,7 +96,7 @@ module ifm_model (
     int seen;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "ifm_model: can't open parameter file %s", path);
-    ota_n = 0; seen = 0;
+    ota_n = 0; seen = 0; have_sink = 1'b0;
     while (!$feof(fd)) begin
       n = $fscanf(fd, "%s", key);
       if (n != 1) break;
@@ -104,6 +114,11 @@ module ifm_model (
       end
       n = $fscanf(fd, "%f\n", a);
       if (n != 1) $fatal(1, "ifm_model: no value for %s in %s", key, path);
+      if (key == "i_sink") begin
+        i_sink = a;
+        have_sink = 1'b1;
+        continue;
+      end
       seen++;
       if (key == "t_clk") t_clk = a;
       else if (key == "vth") vth = a;
@@ -130,6 +145,7 @@ module ifm_model (
       $fatal(1, "ifm_model: c_int, tau_g, t_clk, t_noise must be above zero, tau_r not below");
     if (!(t_spike >= 1e-9 && t_spike <= 100e-9 && t_under >= 1e-9 && t_under <= 100e-9))
       $fatal(1, "ifm_model: SPIKE and UNDER must follow the edge by 1 to 100 ns");
+    if (have_sink && !(i_sink > 0.0)) $fatal(1, "ifm_model: i_sink must be above zero");
   endtask
 
   string params_path, log_path;
@@ -146,6 +162,7 @@ module ifm_model (
     t_last = 0.0; v_held = 0.0; v_noise = 0.0;
     vint = vrst; i_lag = i_out(0.0);
     resetting = 1'b0; rst_on_q = 1'b0; rst_off_q = 1'b0;
+    sinking = 1'b0; sink_q = 1'b0;
     spike = 1'b0; under = 1'b0; edge_k = -1;
     fire_k = 1'b0; under_k = 1'b0;
   end
@@ -170,16 +187,19 @@ module ifm_model (
   // decisions at each rising edge
   always @(posedge clk) begin : decide
     real vcmp;
-    logic fire, low;
+    logic fire, low, subtracting;
     advance();
     edge_k++;
+    subtracting = (sub === 1'b1);
+    if (subtracting && !have_sink) $fatal(1, "ifm_model: SUB high and no i_sink in %s", params_path);
     vcmp = vint - vth - v_os_cmp;
     if (noise_on != 0) vcmp = vcmp + vn_cmp * normal();
     fire = (vcmp > 0.0);
     low = (vint - vrst < v_under);
     spike <= #(t_spike * 1e9) fire;
     under <= #(t_under * 1e9) low;
-    if (fire) begin
+    sink_q <= #(t_spike * 1e9) (fire && subtracting);
+    if (fire && !subtracting) begin
       rst_on_q <= #(t_rst_on * 1e9) ~rst_on_q;
       rst_off_q <= #((t_clk + tau_r) * 1e9) ~rst_off_q;
     end
@@ -194,4 +214,7 @@ module ifm_model (
   // the reset switch: on t_rst_on after the edge, off tau_r after the next
   always @(rst_on_q) if ($realtime > 0) begin advance(); resetting = 1'b1; vint = vrst; end
   always @(rst_off_q) if ($realtime > 0) begin advance(); resetting = 1'b0; end
+
+  // the sink: FIRE's cycle, as the and2 of FIRE and SUB enables it
+  always @(sink_q) begin advance(); sinking = sink_q; end
 endmodule

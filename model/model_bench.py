@@ -12,13 +12,21 @@ SIGNOFF_VDD, SIGNOFF_VTH, SIGNOFF_VRST set):
   2. model/fit_params.py writes SIGNOFF_DIR/ifm_model.params from their
      figures (the file is never committed or kept elsewhere);
   3. Icarus runs model/ifm_model.sv inside model/ifm_model_tb.sv on the
-     main bench's input (100 mV amplitude at f_sig) for --periods periods;
+     main bench's input (100 mV amplitude at f_sig) for --periods periods,
+     once with SUB low and once with SUB high;
   4. recon scores the spikes as the main bench does, on the central
-     --scored periods.
+     --scored periods, with the windows of each reset mode.
 
-Prints the parameters used, spikes_per_period and ser_db; with --noise a
-second run with seeded noise of the .noise estimates prints ser_noise_db.
-Exits non-zero, printing no SER, on any failure.
+Prints the parameters used, the sink's packet after 11 idle cycles
+(packet_mv) beside the sub bench's first packet (packet_first_mv) and the
+sink's settled current (isink_settled_na, packet_settled_mv), then
+spikes_per_period and ser_db (SUB low) and spikes_per_period_sub and
+ser_sub_db (SUB high). With --noise a run with seeded noise of the .noise
+estimates, SUB low, prints ser_noise_db. With --multitone, the three tones
+of recon/multitone.py over 16 periods of the fundamental, scored on the
+central 14, in both reset modes: multitone_ser_db, multitone_ser_sub_db
+and multitone_gain_db (SUB less basic). Exits non-zero on any failure,
+printing no figure after it.
 """
 
 import argparse
@@ -35,8 +43,11 @@ import numpy as np  # noqa: E402
 from model.fit_params import params_from_runs, printed, write_params  # noqa: E402
 from recon import mode_for, score_edges, scored_grid  # noqa: E402
 from recon.measure import read_wrdata  # noqa: E402
+from recon.multitone import score_tones, tones_for  # noqa: E402
 
 BLOCK_DECKS = ["ota_dc", "ota_ac", "integ", "comp", "delay", "under", "ota_noise", "comp_noise"]
+SINK_DECK = "sub"
+MULTITONE_PERIODS, MULTITONE_SCORED = 16, 14
 AMPLITUDE = 0.1            # V, the main bench's input: 200 mVpp differential
 NOISE_SEED = 1
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
@@ -165,10 +176,21 @@ def figures_from_log(deck, log, stdout):
     return figures
 
 
-def run_model(run_dir, params_path, mode, periods, noise, tag, amp=AMPLITUDE, f_in=None):
+def run_model(run_dir, params_path, mode, periods, noise, tag, amp=AMPLITUDE, f_in=None,
+              sub=False, tones=None):
     """Icarus: the model on a sine of amp (V) at f_in (default: the main
-    bench's input, f_sig of the mode); the spikes' edge indices."""
+    bench's input, f_sig of the mode), or on up to three tones given as
+    (amp, f) pairs, the first the fundamental; SUB high with sub. Returns
+    the spikes' edge indices."""
     f_in = mode.f_sig if f_in is None else f_in
+    extra = []
+    if tones is not None:
+        tones = list(tones)
+        if not 1 <= len(tones) <= 3:
+            raise ValueError(f"{len(tones)} tones: the bench drives one to three")
+        (amp, f_in), more = tones[0], tones[1:]
+        for n, (a, f) in enumerate(more, 2):
+            extra += [f"+amp{n}={a:.9g}", f"+fsig{n}={f:.9g}"]
     vvp = os.path.join(run_dir, "ifm_model.vvp")
     if not os.path.exists(vvp):
         subprocess.run(["iverilog", "-g2012", "-o", vvp,
@@ -178,7 +200,8 @@ def run_model(run_dir, params_path, mode, periods, noise, tag, amp=AMPLITUDE, f_
     log_path = os.path.join(run_dir, f"spikes_{tag}.log")
     args = ["vvp", "-n", vvp, f"+params={params_path}", f"+spike_log={log_path}",
             f"+t_clk_ns={mode.T * 1e9:.6f}", f"+fsig={f_in:.9g}", f"+amp={amp}",
-            f"+periods={periods}", f"+noise={1 if noise else 0}", f"+seed={NOISE_SEED}"]
+            f"+periods={periods}", f"+noise={1 if noise else 0}", f"+seed={NOISE_SEED}",
+            f"+sub={1 if sub else 0}"] + extra
     proc = subprocess.run(args, cwd=run_dir, capture_output=True, text=True, timeout=TIMEOUT_S)
     with open(os.path.join(run_dir, f"model_{tag}.log"), "w") as f:
         f.write(proc.stdout + proc.stderr)
@@ -207,33 +230,50 @@ def spikes_per_period(k, mode, periods, scored, f_in=None):
     return np.count_nonzero((k * mode.T >= lead) & (k * mode.T < end)) / scored
 
 
-def score(k, mode, periods, scored, amp=AMPLITUDE, f_in=None):
+def score(k, mode, periods, scored, amp=AMPLITUDE, f_in=None, reset="basic"):
     """SER of the spikes against a sine of amp at f_in (default f_sig), on the
-    central `scored` of `periods` periods of f_in, in the mode's band."""
+    central `scored` of `periods` periods of f_in, in the mode's band, with
+    the windows of the reset mode."""
     f_in = mode.f_sig if f_in is None else f_in
     grid = scored_grid(f_in, periods, scored)
     ref = amp * np.sin(2 * np.pi * f_in * grid)
-    return score_edges(k, mode, grid, ref)
+    return score_edges(k, mode, grid, ref, reset=reset)
 
 
-def fit_model(run_dir, fast):
-    """Run the block decks at the corner in mode `fast`, write the parameter
-    file and print the parameters; return its path and the mode."""
+def packet_figures(params, figures):
+    """The model's packet, i_sink T / c_int, in mV, and beside it the sub
+    bench's first packet (sub.dvp_mv, the sink idle since the start), the
+    sink's settled current (sub.isink_na) and the packet that it would give."""
+    try:
+        first = figures[SINK_DECK]["dvp_mv"]
+        settled = figures[SINK_DECK]["isink_na"]
+    except KeyError as exc:
+        raise ValueError(f"{SINK_DECK}.{exc.args[0]} not printed") from None
+    return [("packet_mv", 1e3 * params["i_sink"] * params["t_clk"] / params["c_int"]),
+            ("packet_first_mv", first),
+            ("isink_settled_na", settled),
+            ("packet_settled_mv", 1e3 * settled * 1e-9 * params["t_clk"] / params["c_int"])]
+
+
+def fit_model(run_dir, fast, sink=False):
+    """Run the block decks at the corner in mode `fast` (with sink, the sub
+    bench's too), write the parameter file and print the parameters; return
+    its path and the mode."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     mode = mode_for(fast == 1.0)
     cells = cell_files(open(netlist).read())
     figures = {}
-    for deck in BLOCK_DECKS:
+    for deck in BLOCK_DECKS + ([SINK_DECK] if sink else []):
         _, figures[deck] = run_block(deck, run_dir, header, netlist, cells, fast)
     d = read_wrdata(os.path.join(run_dir, "blocks", "ota_dc", "ota_dc.dat"), ["vid", "iout"])
     params = params_from_runs(figures, mode.T, env_float("SIGNOFF_VTH"), env_float("SIGNOFF_VRST"),
-                              env_float("SIGNOFF_VDD"))
+                              env_float("SIGNOFF_VDD"), sink=sink)
     params_path = os.path.join(run_dir, "ifm_model.params")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     write_params(params_path, params, d["vid"], d["iout"],
                  [f"ifm_model parameters at {corner}, {mode.name} mode, written by model/model_bench.py",
                   "from the blocks' runs in blocks/ (model/fit_params.py); not a committed file"])
-    for name, value in printed(params):
+    for name, value in printed(params) + (packet_figures(params, figures) if sink else []):
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
     return params_path, mode
@@ -244,20 +284,32 @@ def main(argv=None):
     ap.add_argument("--periods", type=int, required=True)
     ap.add_argument("--scored", type=int, required=True)
     ap.add_argument("--noise", action="store_true", help="also run with seeded noise: ser_noise_db")
+    ap.add_argument("--multitone", action="store_true", help="also the three-tone record in both reset modes")
     a = ap.parse_args(argv)
 
     run_dir = env("SIGNOFF_DIR")
     fast = env_float("SIGNOFF_FAST")
     if fast not in (0.0, 1.0):
         raise ValueError(f"SIGNOFF_FAST = {fast!r}: 0 or 1")
-    params_path, mode = fit_model(run_dir, fast)
+    params_path, mode = fit_model(run_dir, fast, sink=True)
 
-    k = run_model(run_dir, params_path, mode, a.periods, False, "clean")
-    print(f"spikes_per_period = {spikes_per_period(k, mode, a.periods, a.scored):.6g}")
-    print(f"ser_db = {score(k, mode, a.periods, a.scored):.6g}")
+    for sub, suffix in ((False, ""), (True, "_sub")):
+        k = run_model(run_dir, params_path, mode, a.periods, False, "clean" + suffix, sub=sub)
+        print(f"spikes_per_period{suffix} = {spikes_per_period(k, mode, a.periods, a.scored):.6g}")
+        print(f"ser{suffix}_db = {score(k, mode, a.periods, a.scored, reset='sub' if sub else 'basic'):.6g}")
     if a.noise:
         kn = run_model(run_dir, params_path, mode, a.periods, True, "noise")
         print(f"ser_noise_db = {score(kn, mode, a.periods, a.scored):.6g}")
+    if a.multitone:
+        tones = tones_for(mode)
+        ser = {}
+        for sub, suffix in ((False, ""), (True, "_sub")):
+            k = run_model(run_dir, params_path, mode, MULTITONE_PERIODS, False, "multitone" + suffix,
+                          sub=sub, tones=tones)
+            ser[sub] = score_tones(k, mode, tones, MULTITONE_PERIODS, MULTITONE_SCORED,
+                                   reset="sub" if sub else "basic")
+            print(f"multitone_ser{suffix}_db = {ser[sub]:.6g}")
+        print(f"multitone_gain_db = {ser[True] - ser[False]:.6g}")
 
 
 if __name__ == "__main__":

@@ -7,22 +7,30 @@ that began the cycle.  VINT and VRST are taken just before each rising edge,
 as the comparators sample them.
 
 Windows follow recon.windows: window i runs between spikes k_i and k_(i+1),
-shifted by the mode's nominal tau_r and tau_g.  It is marked when UNDER was
-high at any edge k with k_i < k <= k_(i+1) (the encoder puts the marker word
-before the word of spike k_(i+1)).  On the clean windows before the overload
-the pedestal P and threshold theta (input-referred, V and V s) are fitted by
-least squares to
+shifted by the mode's nominal tau_r and tau_g in the basic mode, and from
+crossing to crossing, from the first crossing on, in the charge-subtracting
+mode.  It is marked when UNDER was high at any edge k with
+k_i < k <= k_(i+1) (the encoder puts the marker word before the word of
+spike k_(i+1)).  On the clean windows before the overload the pedestal P and
+threshold theta (input-referred, V and V s) are fitted by least squares to
 
     P (b_i - a_i) + integral of sig over [a_i, b_i] = theta,
 
 and a window misses when its left side differs from theta by more than one
 clock cycle's worth of input at its end, (P + sig(b_i)) T: its end is off by
-more than one cycle (the clock alone puts it within half a cycle).
+more than one cycle (the clock alone puts it within half a cycle).  In the
+charge-subtracting mode both ends are crossings placed by the clock, so each
+end gets its own cycle: the tolerance is (P + sig(a_i)) T + (P + sig(b_i)) T.
 
 Figures:
     under_missed            edges with VINT < VRST - 50 mV and no UNDER
     under_false             edges with UNDER and VINT at or above VRST
     unmarked_wrong_windows  unmarked windows that miss
+    wrong_windows           windows that miss, marked or not
+    must_mark_windows       windows holding an edge with VINT below
+                            VRST - 50 mV, which UNDER must mark
+    worst_miss_ratio        the largest error over tolerance among the
+                            unmarked windows (below 1 for none wrong)
     recovery_cycles         cycles from the first clock edge after the
                             overload (sig back above -0.25 V) to the spike
                             that closes the first unmarked window starting
@@ -35,7 +43,7 @@ Figures:
 import numpy as np
 
 from .measure import _series, rising_edges, spike_indices
-from .windows import windows_from_edges
+from .windows import first_crossing, sub_windows_from_edges, windows_from_edges
 
 OVERLOAD_LEVEL = -0.25   # V: the overload is where sig lies below this (sine: +-0.1 V)
 MISSED_BELOW = 0.05      # V below VRST: UNDER must be high there
@@ -126,13 +134,29 @@ def fit_pedestal_theta(length, integral):
     return p, theta
 
 
-def misses(length, integral, sig_end, p, theta, T):
-    """Whether each window's P L + X differs from theta by more than one
-    cycle's worth of input at its end, (P + sig_end) T; a window whose net
-    input at its end is not positive could not have ended there: it misses."""
+def miss_ratio(length, integral, sig_end, p, theta, T, sig_start=None):
+    """Each window's |P L + X - theta| over its tolerance: one cycle's worth
+    of input at its end, (P + sig_end) T, plus one at its start when
+    sig_start is given (charge-subtracting windows).  A window whose net
+    input at an end that the clock placed is not positive could not have
+    ended there: its ratio is infinite."""
     rate = p + np.asarray(sig_end, dtype=float)
+    tol = rate * T
+    stalled = rate <= 0
+    if sig_start is not None:
+        rate_start = p + np.asarray(sig_start, dtype=float)
+        tol = tol + rate_start * T
+        stalled = stalled | (rate_start <= 0)
     err = p * np.asarray(length, dtype=float) + np.asarray(integral, dtype=float) - theta
-    return (rate <= 0) | (np.abs(err) > rate * T)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.abs(err) / tol
+    return np.where(stalled, np.inf, ratio)
+
+
+def misses(length, integral, sig_end, p, theta, T, sig_start=None):
+    """Whether each window differs from theta by more than its tolerance
+    (miss_ratio above 1)."""
+    return miss_ratio(length, integral, sig_end, p, theta, T, sig_start) > 1.0
 
 
 def under_figures(t, clk, under, vint, vrst, vsup, T):
@@ -147,18 +171,27 @@ def under_figures(t, clk, under, vint, vrst, vsup, T):
     }
 
 
-def window_figures(t, clk, spike, under, sig, vsup, mode):
-    """fit_windows, marked_windows, unmarked_wrong_windows and
-    recovery_cycles (a dict); recovery_cycles is None when no good unmarked
-    window follows the overload."""
+def window_figures(t, clk, spike, under, sig, vsup, mode, sub=False, k_low=()):
+    """fit_windows, marked_windows, must_mark_windows, wrong_windows,
+    unmarked_wrong_windows, worst_miss_ratio and recovery_cycles (a dict);
+    recovery_cycles is None when no good unmarked window follows the
+    overload.  sub: charge-subtracting windows.  k_low: the edges at which
+    UNDER must be high."""
     T = mode.T
     k_spike = spike_indices(t, clk, spike, vsup, T)
     k_under = spike_indices(t, clk, under, vsup, T)
     t_on, t_off = overload_span(t, sig)
     if k_spike.size < MIN_FIT_WINDOWS + 1:
         raise ValueError(f"{k_spike.size} spikes in the record")
-    start, end = windows_from_edges(k_spike, T, mode.tau_r, mode.tau_g)
+    if sub:
+        k_spike = k_spike[first_crossing(k_spike):]
+        if k_spike.size < MIN_FIT_WINDOWS + 1:
+            raise ValueError(f"{k_spike.size} spikes from the first crossing on")
+        start, end = sub_windows_from_edges(k_spike, T, mode.tau_g)
+    else:
+        start, end = windows_from_edges(k_spike, T, mode.tau_r, mode.tau_g)
     marked = window_marks(k_spike, k_under)
+    must_mark = window_marks(k_spike, np.asarray(k_low, dtype=int))
     inside = (start >= t[0]) & (end <= t[-1])
     length = end - start
     integral = np.full(length.shape, np.nan)
@@ -166,22 +199,34 @@ def window_figures(t, clk, spike, under, sig, vsup, mode):
 
     clean = inside & ~marked & (end < t_on)
     p, theta = fit_pedestal_theta(length[clean], integral[clean])
+    ratio = np.full(length.shape, np.nan)
+    ratio[inside] = miss_ratio(length[inside], integral[inside], np.interp(end[inside], t, sig), p, theta, T,
+                               np.interp(start[inside], t, sig) if sub else None)
     judged = inside & ~marked
-    wrong = np.zeros(length.shape, dtype=bool)
-    wrong[judged] = misses(length[judged], integral[judged], np.interp(end[judged], t, sig), p, theta, T)
+    wrong = judged & (ratio > 1.0)
 
     k_off = int(np.ceil(t_off / T))
     after = np.flatnonzero(judged & ~wrong & (start >= t_off))
     return {
         "fit_windows": int(np.count_nonzero(clean)),
         "marked_windows": int(np.count_nonzero(marked)),
+        "must_mark_windows": int(np.count_nonzero(must_mark)),
+        "wrong_windows": int(np.count_nonzero(inside & (ratio > 1.0))),
         "unmarked_wrong_windows": int(np.count_nonzero(wrong)),
+        "worst_miss_ratio": float(np.max(ratio[judged])) if np.any(judged) else None,
         "recovery_cycles": int(k_spike[after[0] + 1] - k_off) if after.size else None,
     }
 
 
-def overrange_figures(t, clk, spike, under, sig, vint, vrst, vsup, mode):
+def under_low_edges(t, clk, vint, vrst, vsup, T):
+    """The edges at which VINT lies below VRST - 50 mV: UNDER must be high."""
+    k_edge, (v_int, v_rst) = sampled_at_edges(t, clk, vsup, T, vint, vrst)
+    return k_edge[v_int < v_rst - MISSED_BELOW]
+
+
+def overrange_figures(t, clk, spike, under, sig, vint, vrst, vsup, mode, sub=False):
     """under_figures and window_figures together (a dict)."""
     fig = under_figures(t, clk, under, vint, vrst, vsup, mode.T)
-    fig.update(window_figures(t, clk, spike, under, sig, vsup, mode))
+    k_low = under_low_edges(t, clk, vint, vrst, vsup, mode.T)
+    fig.update(window_figures(t, clk, spike, under, sig, vsup, mode, sub, k_low))
     return fig

@@ -50,6 +50,7 @@ DASH = "-"
 SUFFIX_UNITS = {"uv": "uV", "mv": "mV", "db": "dB", "dbc": "dBc", "ns": "ns", "us": "us",
                 "ms": "ms", "nw": "nW", "pct": "%", "fj": "fJ", "na": "nA", "um2": "um2", "ff": "fF"}
 MODE_NAMES = {"0": "slow", "1": "fast"}
+RESET_NAMES = {"0": "basic reset", "1": "SUB"}
 PNG_MAX_PX = 800
 PNG_COLOURS = 128     # a palette keeps each curve to a few tens of kB
 
@@ -178,11 +179,20 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<params>(?: [\w.]+=[\w.+-]+)*)(?: sample 
                    r"(?:, (?P<stat>.+))?")
 
 
+def _plain(text):
+    """'0.0' as '0': `signoff sim --at` prints floats where `signoff run` prints the configuration's ints."""
+    try:
+        number = float(text)
+    except ValueError:
+        return text
+    return str(int(number)) if number.is_integer() else text
+
+
 def parse_where(text, origin):
     m = WHERE.fullmatch(text)
     if not m:
         raise DatasheetError(f"{origin}: where {text!r} is not CORNER [NAME=VALUE ...] [sample N][, STATISTIC]")
-    params = tuple(tuple(p.split("=", 1)) for p in m.group("params").split())
+    params = tuple((k, _plain(v)) for k, v in (p.split("=", 1) for p in m.group("params").split()))
     return m.group("corner"), params, int(m.group("sample") or 0), m.group("stat") or ""
 
 
@@ -374,7 +384,12 @@ def mode_label(params):
         return DASH
     words = []
     for k, v in params:
-        words.append(MODE_NAMES[v] if k == "fast" and v in MODE_NAMES else f"{k}={v}")
+        if k == "fast" and v in MODE_NAMES:
+            words.append(MODE_NAMES[v])
+        elif k == "sub" and v in RESET_NAMES:
+            words.append(RESET_NAMES[v])
+        else:
+            words.append(f"{k}={v}")
     return ", ".join(words)
 
 
@@ -753,6 +768,52 @@ class Sheet:
             out += f"\n\nThe model's parameters: {NOT_MEASURED} (bench model {NOT_RUN})."
         return out
 
+    def by_figure(self, figure):
+        """{(corner, fast, sub, sample): value} of every row that reads the figure (sample 0: no mismatch)."""
+        found = {}
+        for row in self.config.rows:
+            if row.figure != figure:
+                continue
+            for v in self.by_row.get(row.name, []):
+                params = dict(v.params)
+                key = (v.corner, params.get("fast", "0"), params.get("sub", "0"), v.sample)
+                if key in found and found[key] != v.value:
+                    raise DatasheetError(f"values.csv: {figure} at {v.where} is both {found[key]} and {v.value}")
+                found[key] = v.value
+        return found
+
+    def corner_mode_table(self, columns):
+        """Corner and speed down, each (label, figure, sub) across; mismatch samples left out."""
+        order = [c["name"] for c in self.config.corners]
+        figures = {(fig, sub): self.by_figure(fig) for _, fig, sub in columns}
+        lines = []
+        for corner in order:
+            for fast in ("0", "1"):
+                cells = []
+                for _, fig, sub in columns:
+                    value = figures[(fig, sub)].get((corner, fast, sub, 0))
+                    cells.append(fmt(value) if value is not None else DASH)
+                if any(c != DASH for c in cells):
+                    lines.append([corner, MODE_NAMES[fast], *cells])
+        if not lines:
+            return f"{', '.join(sorted({f for _, f, _ in columns}))}: {NOT_MEASURED}."
+        return table(["corner", "speed", *(label for label, _, _ in columns)], lines)
+
+    # ---- {{modes}}: the two reset modes side by side, main bench
+    def modes(self):
+        return self.corner_mode_table([
+            ("SER basic (dB)", "main.ser_db", "0"), ("SER SUB (dB)", "main.ser_db", "1"),
+            ("spikes a period, basic", "main.spikes_per_period", "0"),
+            ("spikes a period, SUB", "main.spikes_per_period", "1"),
+            ("power basic (nW)", "main.power_nw", "0"), ("power SUB (nW)", "main.power_nw", "1"),
+            ("bad decisions basic", "main.bad_decisions", "0"), ("bad decisions SUB", "main.bad_decisions", "1")])
+
+    # ---- {{multitone}}: the model's three-tone record in both reset modes
+    def multitone(self):
+        return self.corner_mode_table([
+            ("SER basic (dB)", "model.multitone_ser_db", "0"), ("SER SUB (dB)", "model.multitone_ser_sub_db", "0"),
+            ("SUB over basic (dB)", "model.multitone_gain_db", "0")])
+
     def printed(self, bench):
         """{run folder: {name: value}} of the 'name = number' lines in a bench's run.log and post.log (a deck) or command.log (a command)."""
         folder = os.path.join(self.run, "spec", bench)
@@ -969,24 +1030,30 @@ def plot_main(sheet, path):
     return tr["ser"]
 
 
+# the model prints its SUB-mode SER under a figure of its own
+SER_QUANTITIES = {"ser_db": None, "ser_sub_db": "1"}
+
+
 def ser_points(sheet):
-    """{(source, corner, fast): [SER dB]}: main rows, and model rows when present."""
+    """{(source, kind, corner, fast, sub): [SER dB]}: main rows, and model rows when present."""
     points = {}
     seen = {}
     for row in sheet.config.rows:
-        if row.quantity != "ser_db":
+        if row.quantity not in SER_QUANTITIES:
             continue
         source = "transistors" if row.bench == "main" else row.bench
         for v in sheet.by_row.get(row.name, []):
-            fast = dict(v.params).get("fast", "0")
-            key = (source, v.where)
+            params = dict(v.params)
+            fast = params.get("fast", "0")
+            sub = SER_QUANTITIES[row.quantity] or params.get("sub", "0")
+            key = (source, row.quantity, v.where)
             if key in seen:
                 if seen[key] != v.value:
                     raise DatasheetError(f"values.csv: {row.figure} at {v.where} is both {seen[key]} and {v.value}")
                 continue
             seen[key] = v.value
             kind = "seeds" if v.sample else "corner"
-            points.setdefault((source, kind, v.corner, fast), []).append(v.value)
+            points.setdefault((source, kind, v.corner, fast, sub), []).append(v.value)
     if not any(k[0] == "transistors" and k[1] == "corner" for k in points):
         raise DatasheetError(f"ser-corners.png: values.csv holds no main.ser_db at a corner ({NOT_RUN}?)")
     return points
@@ -998,32 +1065,44 @@ def plot_ser(sheet, path):
     points = ser_points(sheet)
     corners = [c["name"] for c in sheet.config.corners]
     plt = _pyplot()
-    fig, ax = plt.subplots(figsize=(8, 4))
-    width = 0.36
+    fig, ax = plt.subplots(figsize=(9, 4.5))
+    # four bars a corner: slow basic, slow SUB, fast basic, fast SUB
+    width = 0.2
     x = np.arange(len(corners))
-    for j, fast in enumerate(("0", "1")):
+    slots = [(f, r) for f in ("0", "1") for r in ("0", "1")]
+
+    def place(i, fast, sub):
+        return x[i] + (slots.index((fast, sub)) - 1.5) * width
+
+    for j, (fast, sub) in enumerate(slots):
         xs, ys = [], []
         for i, corner in enumerate(corners):
-            v = points.get(("transistors", "corner", corner, fast))
+            v = points.get(("transistors", "corner", corner, fast, sub))
             if v:
-                xs.append(x[i] + (j - 0.5) * width)
+                xs.append(place(i, fast, sub))
                 ys.append(v[0])
-        bars = ax.bar(xs, ys, width, color=f"C{j}", alpha=0.8, label=f"transistors, {MODE_NAMES[fast]} mode")
-        ax.bar_label(bars, fmt="%.1f", fontsize=7)
+        if not xs:
+            continue
+        bars = ax.bar(xs, ys, width, color=f"C{j}", alpha=0.8,
+                      label=f"transistors, {MODE_NAMES[fast]}, {RESET_NAMES[sub]}")
+        ax.bar_label(bars, fmt="%.1f", fontsize=6)
         seeds = [(i, v) for i, corner in enumerate(corners)
-                 for v in points.get(("transistors", "seeds", corner, fast), [])]
+                 for v in points.get(("transistors", "seeds", corner, fast, sub), [])]
         if seeds:
-            ax.plot([x[i] + (j - 0.5) * width for i, _ in seeds], [v for _, v in seeds], "k.", ms=5,
-                    label=f"transistors, {MODE_NAMES[fast]} mode, {len(seeds)} mismatch seeds")
+            ax.plot([place(i, fast, sub) for i, _ in seeds], [v for _, v in seeds], "k.", ms=5,
+                    label=f"transistors, {MODE_NAMES[fast]}, {RESET_NAMES[sub]}, {len(seeds)} mismatch seeds")
     marks = {"model": "D", "model_long": "^"}
     model_found = False
-    for (source, kind, corner, fast), vals in sorted(points.items()):
+    labelled = set()
+    for (source, kind, corner, fast, sub), vals in sorted(points.items()):
         if source == "transistors":
             continue
         model_found = True
-        j = int(fast)
-        ax.plot([x[corners.index(corner)] + (j - 0.5) * width] * len(vals), vals, marks.get(source, "s"),
-                color="C3" if source == "model" else "C4", ms=6, label=f"{source}, {MODE_NAMES[fast]} mode")
+        label = f"{source}, {MODE_NAMES[fast]}, {RESET_NAMES[sub]}"
+        ax.plot([place(corners.index(corner), fast, sub)] * len(vals), vals, marks.get(source, "s"),
+                color="C5" if source == "model" else "C6", ms=5, mfc="none" if sub == "1" else None,
+                label=None if label in labelled else label)
+        labelled.add(label)
     limits = {}
     for r in sheet.config.rows:
         if r.figure == "main.ser_db" and r.min is not None:
@@ -1037,7 +1116,7 @@ def plot_ser(sheet, path):
     ax.set_ylim(0, top + 12)
     note = "" if model_found else "; model: not run in this folder"
     ax.set_title(f"SER against corner and mode (main bench), run of {sheet.when}{note}")
-    ax.legend(loc="upper left", ncol=2)
+    ax.legend(loc="upper left", ncol=3, fontsize=6)
     ax.grid(axis="y", alpha=0.3)
     fig.tight_layout()
     _save(fig, path)
@@ -1063,6 +1142,8 @@ def render(sheet, template):
         "netlists": sheet.netlists,
         "model": sheet.model,
         "encoder": sheet.encoder,
+        "modes": sheet.modes,
+        "multitone": sheet.multitone,
         "layout": sheet.layout,
         "pending": sheet.pending_section,
     }

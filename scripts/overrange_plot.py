@@ -20,7 +20,7 @@ from recon import mode_for  # noqa: E402
 from recon.measure import read_wrdata, spike_indices  # noqa: E402
 from recon.overrange import overload_span  # noqa: E402
 
-COLUMNS = ["time", "clk", "spike", "under", "sig", "vint", "vth", "vrst", "fast", "vsup"]
+COLUMNS = ["time", "clk", "spike", "under", "sig", "vint", "vth", "vrst", "fast", "sub", "vsup"]
 
 
 def main(run_dir, out, label=""):

@@ -2,6 +2,7 @@
 with unit and source, unmet and unrun rows say so, bad inputs stop it."""
 
 import importlib.util
+import json
 import os
 import shutil
 import subprocess
@@ -224,3 +225,29 @@ def test_model_parameters_as_printed(tmp_path):
     log.write_text("gm0_ns = 10.59x\n")
     with pytest.raises(ds.DatasheetError, match=r"run.log:1: '10.59x' is not a number"):
         sheet.model()
+
+
+def test_reset_modes_side_by_side(tmp_path):
+    run = copy_run(tmp_path)
+    with open(run / "spec" / "values.csv", "a") as fh:
+        fh.write("ser,tt fast=0,34.9,dB,schematic\n")
+        fh.write("main_sub_ser,tt fast=0 sub=1,41.8,dB,schematic\n")
+        fh.write("main_sub_ser,ff_hot fast=1.0 sub=1.0,43.6,dB,schematic\n")
+    with open(run / "report.json") as fh:
+        report = json.load(fh)
+    report["figures"].update({"spec.ser": 34.9, "spec.main_sub_ser": 41.8})
+    report["checks"]["spec"]["items"] += [{"name": "ser", "status": "pass", "text": "34.9 dB"},
+                                          {"name": "main_sub_ser", "status": "pass", "text": "41.8 dB"}]
+    with open(run / "report.json", "w") as fh:
+        json.dump(report, fh)
+    sheet, _ = sheet_text(str(run), tmp=str(tmp_path))
+    text = sheet.modes()
+    assert "| tt | slow | 34.9 | 41.8 | - |" in text
+    assert "| ff_hot | fast | - | 43.6 | - |" in text
+    assert "ss_cold" not in text
+    assert ds.mode_label((("fast", "0"), ("sub", "1"))) == "slow, SUB"
+
+
+def test_reset_modes_without_main_runs_say_so(tmp_path):
+    sheet, _ = sheet_text(tmp=str(tmp_path))
+    assert sheet.modes().endswith("not measured in this run.")

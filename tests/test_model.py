@@ -155,13 +155,13 @@ def _params(tmp_path, **change):
     return str(path)
 
 
-def _run_model(tmp_path, params, periods=2, amp=0.0):
+def _run_model(tmp_path, params, periods=2, amp=0.0, extra=()):
     vvp = str(tmp_path / "m.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "model", "ifm_model.sv"),
                     os.path.join(ROOT, "model", "ifm_model_tb.sv")], check=True)
     log = tmp_path / "spikes.log"
     proc = subprocess.run(["vvp", "-n", vvp, f"+params={params}", f"+spike_log={log}",
-                           "+t_clk_ns=100000", "+fsig=20", f"+amp={amp}", f"+periods={periods}"],
+                           "+t_clk_ns=100000", "+fsig=20", f"+amp={amp}", f"+periods={periods}", *extra],
                           capture_output=True, text=True)
     return proc, (read_spike_log(str(log)) if log.exists() and proc.returncode == 0 else None)
 
@@ -212,6 +212,117 @@ def test_model_refuses_bad_parameter_files(tmp_path, bad):
     proc, k = _run_model(tmp_path, path)
     assert k is None or proc.returncode != 0 or "FATAL" in proc.stdout
     assert "FATAL" in proc.stdout or proc.returncode != 0
+
+
+# ---------------------------------------------------------------- SUB mode and the multi-tone input
+
+from model.fit_params import SINK  # noqa: E402
+from model.model_bench import packet_figures, run_model  # noqa: E402
+
+
+def _sub_figures(**change):
+    figures = {"isink_na": 42.5, "dvp_mv": 176.0, "dvp_idle11_mv": 184.5}
+    figures.update(change)
+    return {k: v for k, v in figures.items() if v is not None}
+
+
+def test_sink_parameter_from_the_sub_bench():
+    # the packet over one period: 184.5 mV on 20.5 pF in 100 us is 37.82 nA,
+    # and in 10 us ten times that
+    figs = _figs()
+    figs["sub"] = _sub_figures()
+    p = params_from_runs(figs, 100e-6, 0.9, 0.6, 1.8, sink=True)
+    assert p["i_sink"] == pytest.approx(37.8225e-9, rel=1e-5)
+    assert dict(printed(p))["i_sink_na"] == pytest.approx(37.8225, rel=1e-5)
+    assert params_from_runs(figs, 10e-6, 0.9, 0.6, 1.8, sink=True)["i_sink"] == pytest.approx(378.225e-9, rel=1e-5)
+    # beside it the settled current's packet: 42.5 nA for 100 us on 20.5 pF
+    assert dict(packet_figures(p, figs)) == {"packet_mv": pytest.approx(184.5), "packet_first_mv": 176.0,
+                                             "isink_settled_na": 42.5,
+                                             "packet_settled_mv": pytest.approx(207.317, rel=1e-5)}
+    basic = params_from_runs(figs, 100e-6, 0.9, 0.6, 1.8)
+    assert "i_sink" not in basic and "i_sink_na" not in dict(printed(basic))
+
+
+@pytest.mark.parametrize("packet", [None, -184.5, 0.0, float("inf")])
+def test_sink_parameter_refuses_bad_figures(packet):
+    figs = _figs()
+    figs["sub"] = _sub_figures(**{SINK[2]: packet})
+    with pytest.raises(ValueError):
+        params_from_runs(figs, 100e-6, 0.9, 0.6, 1.8, sink=True)
+
+
+def test_packet_needs_the_sub_bench_figure():
+    figs = _figs()
+    for sub in (_sub_figures(isink_na=None), _sub_figures(dvp_mv=None)):
+        figs["sub"] = sub
+        p = params_from_runs(figs, 100e-6, 0.9, 0.6, 1.8, sink=True)
+        with pytest.raises(ValueError):
+            packet_figures(p, figs)
+
+
+def test_model_sub_intervals_at_zero_input(tmp_path):
+    # 1 nA into 20 pF: 5 mV a cycle. From VRST the first crossing is seen at
+    # edge 60 as in the basic mode; then each packet of 43.3 nA for a cycle,
+    # 216.5 mV, takes 43.3 cycles to replace: intervals of 43 and 44, 43.3 on average
+    p = _params(tmp_path, i_sink=43.3e-9)
+    _, k = _run_model(tmp_path, p, extra=["+sub=1"])
+    assert k[0] == 60
+    assert set(np.diff(k).tolist()) == {43, 44}
+    assert (k[-1] - k[0]) / (k.size - 1) == pytest.approx(43.3, abs=0.05)
+    # the same file with SUB low: the basic reset, as before
+    _, kb = _run_model(tmp_path, p, extra=["+sub=0"])
+    assert set(np.diff(kb).tolist()) == {62}
+
+
+def test_model_sub_interval_follows_the_sink(tmp_path):
+    # twice the sink current: twice the packet, 86.6 cycles a spike
+    _, k = _run_model(tmp_path, _params(tmp_path, i_sink=86.6e-9), extra=["+sub=1"])
+    assert (k[-1] - k[0]) / (k.size - 1) == pytest.approx(86.6, abs=0.2)
+
+
+@pytest.mark.parametrize("bad", ["no_sink", "negative", "garbled"])
+def test_model_sub_refuses_bad_sink(tmp_path, bad):
+    path = _params(tmp_path, i_sink=43.3e-9)
+    text = open(path).read()
+    if bad == "no_sink":
+        text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("i_sink "))
+    elif bad == "negative":
+        text = text.replace("i_sink ", "i_sink -", 1)
+    else:
+        text = text.replace("i_sink ", "i_sink x", 1)
+    with open(path, "w") as f:
+        f.write(text + "\n")
+    proc, k = _run_model(tmp_path, path, extra=["+sub=1"])
+    assert "FATAL" in proc.stdout or proc.returncode != 0
+
+
+def test_model_sums_the_tones(tmp_path):
+    # SUB mode keeps all charge: spikes = (charge to the first crossing and
+    # after it) / packet, within one. 0.1 s of 1 nA is 100 pC; the two
+    # extra tones through 10 nS add 6.27 and 2.03 pC; 6 pC reach VTH, and
+    # each packet is 4.33 pC
+    p = _params(tmp_path, i_sink=43.3e-9)
+    tones = ["+amp=0.05", "+amp2=0.03", f"+fsig2={20 / np.sqrt(2):.9g}",
+             "+amp3=0.02", f"+fsig3={20 * (np.sqrt(2) - 1):.9g}"]
+    proc, k = _run_model(tmp_path, p, amp=0.05, extra=["+sub=1"] + tones[1:])
+    extra = 3e-10 / (2 * np.pi * 20 / np.sqrt(2)) * (1 - np.cos(2 * np.pi * 20 / np.sqrt(2) * 0.1))
+    extra += 2e-10 / (2 * np.pi * 20 * (np.sqrt(2) - 1)) * (1 - np.cos(2 * np.pi * 20 * (np.sqrt(2) - 1) * 0.1))
+    assert extra == pytest.approx(8.30e-12, rel=0.01)
+    expected = 1 + (100e-12 + extra - 6e-12) / 4.33e-12
+    assert abs(k.size - expected) <= 1
+    _, single = _run_model(tmp_path, p, amp=0.05, extra=["+sub=1"])
+    assert k.size - single.size >= 1
+
+
+@pytest.mark.parametrize("args", [["+amp2=0.03"], ["+fsig3=8"], ["+sub=2"]])
+def test_model_bench_refuses_half_a_tone(tmp_path, args):
+    proc, k = _run_model(tmp_path, _params(tmp_path, i_sink=43.3e-9), extra=args)
+    assert "FATAL" in proc.stdout or proc.returncode != 0
+
+
+def test_run_model_takes_at_most_three_tones(tmp_path):
+    with pytest.raises(ValueError):
+        run_model(str(tmp_path), "none", SLOW, 2, False, "x", tones=[(0.02, 20.0)] * 4)
 
 
 # ---------------------------------------------------------------- block runs and the encoder bench's counts

@@ -13,9 +13,9 @@ from recon.overrange import (fit_pedestal_theta, misses, overload_span, overrang
 from test_posts import CASES, run
 
 
-def figures(cols, truth):
+def figures(cols, truth, sub=False):
     return overrange_figures(cols["time"], cols["clk"], cols["spike"], cols["under"], cols["sig"],
-                             cols["vint"], cols["vrst"], cols["vsup"], truth["mode"])
+                             cols["vint"], cols["vrst"], cols["vsup"], truth["mode"], sub)
 
 
 # ---------------------------------------------------------------- pieces
@@ -106,23 +106,65 @@ def test_vint_taken_at_the_rising_edge():
 
 
 @pytest.mark.parametrize("fast", [False, True], ids=["slow", "fast"])
-def test_ideal_record(fast):
-    cols, truth = make_cases.overrange_record(fast=fast)
-    fig = figures(cols, truth)
+@pytest.mark.parametrize("sub", [False, True], ids=["basic", "sub"])
+def test_ideal_record(fast, sub):
+    cols, truth = make_cases.overrange_record(fast=fast, sub=sub)
+    fig = figures(cols, truth, sub)
     assert fig["under_missed"] == 0
     assert fig["under_false"] == 0
     assert fig["unmarked_wrong_windows"] == 0
     assert fig["marked_windows"] == 1                 # the one spanning the overload
-    assert fig["fit_windows"] >= 5
-    assert fig["recovery_cycles"] == truth["recovery_cycles"]   # 130
-    assert 100 < fig["recovery_cycles"] < 140
+    assert fig["must_mark_windows"] == 1 and fig["wrong_windows"] == 1
+    assert fig["worst_miss_ratio"] < 1
+    assert fig["fit_windows"] >= (6 if sub else 4)
+    assert fig["recovery_cycles"] == truth["recovery_cycles"]   # 61 basic, 50 SUB
+    assert 40 < fig["recovery_cycles"] < 70
+
+
+def test_sub_windows_start_at_the_first_crossing():
+    # SUB record from a burst: the spikes on consecutive edges at the start
+    # are no crossings, and the windows from the first crossing fit as before
+    cols, truth = make_cases.overrange_record(sub=True)
+    k = truth["k"]
+    burst = cols["spike"].copy()
+    T = truth["mode"].T
+    t = cols["time"]
+    early = (t >= T * 0.001) & (t < 2 * T)        # edges 0 and 1 fire too
+    burst[early] = cols["vsup"][early]
+    cols["spike"] = burst
+    fig = figures(cols, truth, sub=True)
+    assert k[0] == 2
+    assert fig["unmarked_wrong_windows"] == 0
+    # edge 2 follows a spike now: the window that it began is dropped
+    assert fig["fit_windows"] == figures(make_cases.overrange_record(sub=True)[0], truth, sub=True)["fit_windows"] - 1
+
+
+def test_sub_tolerance_is_a_cycle_at_each_end():
+    p, theta, T = 0.2, 4e-4, 1e-4
+    length = np.full(4, 2e-3)
+    base = theta - p * length
+    sig_start = np.array([0.1, 0.0, -0.05, 0.08])    # net input 0.3, 0.2, 0.15, 0.28 V
+    sig_end = np.array([-0.05, 0.1, 0.0, 0.02])      # net input 0.15, 0.3, 0.2, 0.22 V
+    tol = (2 * p + sig_start + sig_end) * T
+    cyc = np.array([0.5, -0.95, 1.05, -1.5])
+    np.testing.assert_array_equal(misses(length, base + cyc * tol, sig_end, p, theta, T, sig_start),
+                                  [False, False, True, True])
+    np.testing.assert_array_equal(misses(length, base + cyc[::-1] * tol, sig_end, p, theta, T, sig_start),
+                                  [True, True, False, False])
+    # 1.2 cycles at the end alone is within a cycle at each end in SUB mode, not in the basic mode
+    err = 1.2 * (p + sig_end[0]) * T
+    assert not misses(length[:1], base[:1] + err, sig_end[:1], p, theta, T, sig_start[:1])[0]
+    assert misses(length[:1], base[:1] + err, sig_end[:1], p, theta, T)[0]
+    # a crossing can't start a window with no net input
+    assert misses(length[:1], base[:1], sig_end[:1], p, theta, T, [-0.25])[0]
 
 
 def test_no_under_flag():
     cols, truth = make_cases.overrange_record(under_flag=False)
     fig = figures(cols, truth)
-    assert fig["under_missed"] == truth["edges_below_50mv"] > 100
+    assert fig["under_missed"] == truth["edges_below_50mv"] > 50
     assert fig["marked_windows"] == 0
+    assert fig["must_mark_windows"] == 1 and fig["wrong_windows"] == 1
     assert fig["unmarked_wrong_windows"] == 1         # the overload's window, unmarked
     assert fig["recovery_cycles"] == truth["recovery_cycles"]
 
@@ -148,7 +190,7 @@ def test_under_at_reset_is_false():
     fig = under_figures(cols["time"], cols["clk"], cols["under"], cols["vint"], cols["vrst"],
                         cols["vsup"], truth["mode"].T)
     # the edge after each spike, VINT reset to VRST: every spike whose next edge is in the record
-    assert fig["under_false"] == np.count_nonzero(truth["k"] + 1 < 440) > 5
+    assert fig["under_false"] == np.count_nonzero(truth["k"] + 1 < 305) > 5
     assert fig["under_missed"] == 0
     # and every window is marked, so no clean window is left for the fit
     with pytest.raises(ValueError, match="clean windows"):
@@ -168,7 +210,7 @@ def test_moved_spike_after_the_overload(dk):
 
 
 def test_too_few_clean_windows_fail():
-    cols, truth = make_cases.overrange_record(cycles=(50, 150, 300))
+    cols, truth = make_cases.overrange_record(cycles=(40, 140, 240))
     with pytest.raises(ValueError, match="clean windows"):
         figures(cols, truth)
 
@@ -194,7 +236,37 @@ def test_post_figures(tmp_path, fast):
     assert rc == 0, err
     assert fig["under_missed"] == 0 and fig["unmarked_wrong_windows"] == 0
     assert fig["recovery_cycles"] == truth["recovery_cycles"]
-    assert fig["bad_decisions"] == 0 and fig["decisions_judged"] == 439   # edges 1..439
+    assert fig["bad_decisions"] == 0 and fig["decisions_judged"] == 304   # edges 1..304
+    assert fig["low_edges"] == truth["edges_below_50mv"] > 50
+    assert fig["must_mark_windows"] == 1
+
+
+@pytest.mark.parametrize("fast", [False, True], ids=["slow", "fast"])
+def test_post_sub_mode(tmp_path, fast):
+    cols, truth = make_cases.overrange_record(fast=fast, sub=True)
+    write(tmp_path, cols)
+    rc, fig, err = run("overrange_post.py", tmp_path)
+    assert rc == 0, err
+    assert fig["unmarked_wrong_windows"] == 0 and fig["fit_windows"] == 6
+    assert fig["recovery_cycles"] == truth["recovery_cycles"]
+
+
+def test_post_sub_pin_changing_fails(tmp_path):
+    cols, _ = make_cases.overrange_record(sub=True)
+    cols["sub"][: cols["sub"].size // 2] = 0.0
+    write(tmp_path, cols)
+    rc, fig, err = run("overrange_post.py", tmp_path)
+    assert rc != 0 and "SUB" in err and "unmarked_wrong_windows" not in fig
+
+
+def test_post_shallow_overload_fails(tmp_path):
+    # 10 cycles of overload leave VINT above VRST - 50 mV: no UNDER is tested
+    cols, truth = make_cases.overrange_record(cycles=(100, 110, 200))
+    assert truth["edges_below_50mv"] == 0
+    write(tmp_path, cols)
+    rc, fig, err = run("overrange_post.py", tmp_path)
+    assert rc != 0 and fig["low_edges"] == 0 and "no edge" in err
+    assert "unmarked_wrong_windows" not in fig
 
 
 def test_post_moved_spike_is_two_bad_decisions(tmp_path):
@@ -207,7 +279,7 @@ def test_post_moved_spike_is_two_bad_decisions(tmp_path):
 
 def test_post_no_recovery_fails(tmp_path):
     # the record ends before a good window follows the overload
-    cols, truth = make_cases.overrange_record(cycles=(200, 300, 420))
+    cols, truth = make_cases.overrange_record(cycles=(100, 200, 250))
     write(tmp_path, cols)
     rc, fig, err = run("overrange_post.py", tmp_path)
     assert rc != 0 and "recovery_cycles" not in fig and "no unmarked window" in err
@@ -255,5 +327,7 @@ def test_cases_follow_the_bench():
     got = [int(re.search(r"^\.param %s=\{(\d+)\*tclk\}" % n, deck, re.M).group(1))
            for n in ("t_on", "t_off", "tstop")]
     assert tuple(got) == make_cases.OVR_CYCLES
+    sine = int(re.search(r"^\.param fsig=\{1/\((\d+)\*tclk\)\}", deck, re.M).group(1))
+    assert sine == make_cases.OVR_SINE
     assert re.search(r"^\.param tclk=\{100u - 90u\*fast\}", deck, re.M)
     assert mode_for(False).T == pytest.approx(100e-6) and mode_for(True).T == pytest.approx(10e-6)

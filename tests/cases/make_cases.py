@@ -138,6 +138,29 @@ def main_record(fast=False, c_int=15e-12, vsup=1.8, i_idle=20e-9, i_pulse=10e-6,
     return cols, truth
 
 
+# ---------------------------------------------------------------- multi-tone record
+
+
+def multitone_edges(fast=False, sub=False, periods=16, t_start=0.0, c_int=15e-12):
+    """Edge indices of the ideal clocked modulator, basic or SUB, on the
+    three tones of recon/multitone.py over the main record's pedestal, for
+    `periods` periods of the fundamental from t_start; and the mode to score
+    them with, its tau_g zero since no OTA lags the input here."""
+    import dataclasses
+
+    from recon.multitone import MultiTone, tones_for
+
+    mode = dataclasses.replace(mode_for(fast), tau_g=0.0)
+    x = MultiTone(PEDESTAL, tones_for(mode))
+    theta = c_int * SWING / GM[fast]
+    t_end = periods / mode.f_sig
+    if sub:
+        k = if_clocked_sub(x, theta, mode.T, t_end, t_start=t_start)
+    else:
+        k = if_clocked(x, theta, mode.T, mode.tau_r, t_end, t_start=t_start)
+    return k, mode
+
+
 # ---------------------------------------------------------------- OTA DC transfer
 
 OTA_G = 10e-9      # S
@@ -179,21 +202,30 @@ OVR_K = {False: 500.0, True: 5000.0}   # gm / C_int, V/(V s): 10 nS or 100 nS on
 OVR_VRST, OVR_VTH = 0.6, 0.9
 OVR_FLOOR = 0.05        # V: where VINT stops in the overload (the OTA saturates)
 OVR_SKEW = 0.025        # V: UNDER at VINT < VRST - skew
-OVR_CYCLES = (200, 300, 440)   # overload from, to; record end (cycles), as the bench
+OVR_CYCLES = (100, 220, 305)   # overload from, to; record end (cycles), as the bench
+# The OTA saturates: -0.4 V drives it as -0.29 V would, a net -0.07 V with the
+# pedestal, so VINT falls 3.5 mV a cycle, as at ss_cold.
+OVR_SATURATION = -0.29  # V
 OVR_LEVEL = -0.4        # V, the overload
+OVR_SINE = 200          # cycles a sine period, as the bench
+OVR_PACKET = 0.22       # V taken off C_int by a spike in the charge-subtracting mode
 
 
 def overrange_record(fast=False, vsup=1.8, under_flag=True, skew=OVR_SKEW, under_phase="fall",
-                     under_at_reset=False, shift_spike=None, overloads=1, cycles=OVR_CYCLES):
+                     under_at_reset=False, shift_spike=None, overloads=1, cycles=OVR_CYCLES,
+                     sub=False, sine=OVR_SINE):
     """Columns of an overrange-bench record from an ideal clocked IF whose
     integrator stops at OVR_FLOOR, and its truth.
 
-    The input: 100 mV sine of period 200 T; OVR_LEVEL from cycles[0] to
+    The input: 100 mV sine of period `sine` T; OVR_LEVEL from cycles[0] to
     cycles[1] (T/10 edges); the record ends at cycles[2]. The integrator sees
     the recorded sig (linear between samples) lagged by tau_g, with the
-    pedestal PEDESTAL, in steps of T/40; a spike resets it to VRST until
-    (k + 1) T + tau_r. UNDER is high for the cycle of each edge with
-    VINT < VRST - skew. Options plant faults: no UNDER (under_flag=False),
+    pedestal PEDESTAL, the input saturated at OVR_SATURATION, in steps of
+    T/40; a spike resets it to VRST until
+    (k + 1) T + tau_r, or with sub=True takes OVR_PACKET off it evenly over
+    the cycle after the edge (the charge-subtracting mode, no reset). UNDER
+    is high for the cycle of each edge with VINT < VRST - skew. Options
+    plant faults: no UNDER (under_flag=False),
     UNDER only around the rising edge (under_phase="rise"), UNDER also at the
     edge after each spike (under_at_reset), spike i moved by shift_spike =
     (i, cycles) after the simulation, a second overload (overloads=2).
@@ -203,7 +235,7 @@ def overrange_record(fast=False, vsup=1.8, under_flag=True, skew=OVR_SKEW, under
     mode = mode_for(fast)
     T = mode.T
     c_on, c_off, n_cyc = cycles
-    f = 1.0 / (200 * T)
+    f = 1.0 / (sine * T)
     e = 2e-5 * T
     tedge = T / 10
     spans = [(c_on * T, c_off * T)]
@@ -224,35 +256,40 @@ def overrange_record(fast=False, vsup=1.8, under_flag=True, skew=OVR_SKEW, under
     g = gate(t)
     sig = (1 - g) * AMP * np.sin(2 * np.pi * f * t) + g * OVR_LEVEL
 
-    # primitive of the piecewise-linear sig, lagged by tau_g
-    prim = np.concatenate([[0.0], np.cumsum(0.5 * (sig[1:] + sig[:-1]) * np.diff(t))])
+    # primitive of the piecewise-linear drive (sig, saturated), lagged by tau_g
+    drive = np.maximum(sig, OVR_SATURATION)
+    prim = np.concatenate([[0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(t))])
 
     def x_int(a, b):
         def at(x):
             x = x - mode.tau_g
             if x <= t[0]:
-                return sig[0] * (x - t[0])
+                return drive[0] * (x - t[0])
             i = min(np.searchsorted(t, x, side="right") - 1, t.size - 2)
             dx = x - t[i]
-            return prim[i] + sig[i] * dx + 0.5 * (sig[i + 1] - sig[i]) / (t[i + 1] - t[i]) * dx * dx
+            return prim[i] + drive[i] * dx + 0.5 * (drive[i + 1] - drive[i]) / (t[i + 1] - t[i]) * dx * dx
         return at(b) - at(a)
 
     k_gain = OVR_K[fast]
     v_edge = np.zeros(n_cyc)
     spikes, unders = [], []
-    v, t_free = OVR_VTH + 0.05, 0.0        # starts above VTH: a spike at edge 0
-    sub = T / 40
+    v, t_free = OVR_VTH - 0.02, 0.0        # 20 mV below VTH, as the bench starts
+    step = T / 40
     for k in range(n_cyc):
         v_edge[k] = v
+        packet = 0.0
         if v > OVR_VTH:
             spikes.append(k)
-            v, t_free = OVR_VRST, (k + 1) * T + mode.tau_r
+            if sub:
+                packet = OVR_PACKET / T
+            else:
+                v, t_free = OVR_VRST, (k + 1) * T + mode.tau_r
         elif v < OVR_VRST - skew:
             unders.append(k)
         s = max(k * T, t_free)
         while s < (k + 1) * T - 1e-15 * T:
-            u = min(s + sub, (k + 1) * T)
-            v = max(OVR_FLOOR, v + k_gain * (PEDESTAL * (u - s) + x_int(s, u)))
+            u = min(s + step, (k + 1) * T)
+            v = max(OVR_FLOOR, v + k_gain * (PEDESTAL * (u - s) + x_int(s, u)) - packet * (u - s))
             s = u
     k = np.array(spikes)
     if shift_spike is not None:
@@ -288,7 +325,8 @@ def overrange_record(fast=False, vsup=1.8, under_flag=True, skew=OVR_SKEW, under
     cols = {
         "time": t, "clk": clk, "spike": spk, "under": und, "sig": sig, "vint": vint,
         "vth": np.full(t.shape, OVR_VTH), "vrst": np.full(t.shape, OVR_VRST),
-        "fast": np.full(t.shape, vsup if fast else 0.0), "vsup": np.full(t.shape, vsup),
+        "fast": np.full(t.shape, vsup if fast else 0.0), "sub": np.full(t.shape, vsup if sub else 0.0),
+        "vsup": np.full(t.shape, vsup),
     }
     t_off = c_off * T + tedge * (1 - (-0.25) / OVR_LEVEL)  # sig back above -0.25 V
     k_off = int(np.ceil(t_off / T))
@@ -310,7 +348,40 @@ def overrange_record(fast=False, vsup=1.8, under_flag=True, skew=OVR_SKEW, under
 
 
 
-# ---------------------------------------------------------------- mode_change bench
+# ---------------------------------------------------------------- runt bench
+
+RUNT_EDGES = 26          # bisection steps, as the bench
+RUNT_Q_P = 4.4e-12       # C, a whole packet: 0.22 V on 20 pF
+RUNT_LEAK = 2e-17        # C an edge without a spike
+
+
+def runt_edges(sub=True, trip=0.1e-3, partial=None, spike_charge=RUNT_Q_P, vsup=1.8):
+    """Columns of the runt bench's edge table: the bench's bisection of a
+    trip point `trip` (V above VTH) from +-4 mV, a spike where the level lies
+    above it. With sub, a spike's edge draws 0.95 of its packet before the
+    next edge and the whole packet after it; an edge without a spike draws
+    RUNT_LEAK, and `partial` maps an edge's index to the charge it draws
+    instead."""
+    partial = partial or {}
+    lo, hi = -4e-3, 4e-3
+    rows = []
+    for n in range(RUNT_EDGES):
+        mid = 0.5 * (lo + hi)
+        fired = mid > trip
+        if fired:
+            hi = mid
+        else:
+            lo = mid
+        q_full = spike_charge if (fired and sub) else RUNT_LEAK
+        q = partial.get(n, 0.95 * q_full if (fired and sub) else RUNT_LEAK)
+        rows.append((n, 0.9 + mid, mid, vsup if fired else 0.0, vsup if (fired and not sub) else 0.0,
+                     q, max(q_full, q), vsup, vsup if sub else 0.0))
+    names = ["edge", "level", "dv", "spike", "rst_max", "charge", "charge_full", "supply", "sub_level"]
+    data = np.array(rows)
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+# ---------------------------------------------------------------- power-up and FAST change benches
 
 MC_C_INT = 20e-12       # F
 MC_VRST, MC_VTH = 0.6, 0.9
@@ -319,20 +390,22 @@ MC_T = {False: 100e-6, True: 10e-6}       # s, clock period of each mode
 MC_RAMP = 100e-6                          # s, supply ramp
 
 
-def mode_change_record(fast_first=False, tau=(None, None), amp=(-0.9, 0.5), t_edge=None,
-                       t_end=None, vsup=1.8, bumps=(), fast_edge=True):
-    """Columns of a mode_change record from an ideal clocked IF, and its truth.
+def settling_record(fast_first=False, tau=(None, None), amp=(-0.9, 0.5), t_edge=None,
+                       t_end=None, vsup=1.8, bumps=(), fast_edge=True, ramp=True):
+    """Columns of a basic-mode record with a FAST change from an ideal
+    clocked IF, and its truth.
 
-    The supply ramps from 0 in MC_RAMP; the first segment runs in the mode
-    fast_first until t_edge, where FAST changes (unless fast_edge is False),
-    the second in the other mode until t_end. In segment j the net current
-    into C_int is I_fin (1 + amp[j] exp(-(t - t_j) / tau[j])), with t_j = 0 and
-    t_edge, times (1 + b) during each bump (t0, t1, b). The grid has 40
-    samples a clock period; at each rising edge where VINT >= VTH, SPIKE is high
-    for the cycle and RST from one sample after the edge to tau_r = 0.1 T after
-    the next edge, holding VINT at VRST. Truth: the times at which each
-    segment's current comes within 1% of its final value (None for a segment
-    without decay), t_edge, and the final currents.
+    With ramp, the supply ramps from 0 in MC_RAMP, else it is up from t = 0.
+    The first segment runs in the mode fast_first until t_edge, where FAST
+    changes (unless fast_edge is False), the second in the other mode until
+    t_end; t_edge = t_end gives one segment. In segment j the net current
+    into C_int is I_fin (1 + amp[j] exp(-(t - t_j) / tau[j])), with t_j = 0
+    and t_edge, times (1 + b) during each bump (t0, t1, b). The grid has 40
+    samples a clock period; at each rising edge where VINT >= VTH, SPIKE is
+    high for the cycle and RST from one sample after the edge to
+    tau_r = 0.1 T after the next edge, holding VINT at VRST. Truth: the
+    times at which each segment's current comes within 1% of its final
+    value (None for a segment without decay), t_edge, and the final currents.
     """
     modes = (fast_first, not fast_first)
     tau = tuple(t if t is not None else (0.3e-3 if m else 2e-3) for t, m in zip(tau, modes))
@@ -340,6 +413,7 @@ def mode_change_record(fast_first=False, tau=(None, None), amp=(-0.9, 0.5), t_ed
         t_edge = 4e-3 if fast_first else 20e-3
     if t_end is None:
         t_end = t_edge + (20e-3 if fast_first else 4e-3)
+    t_on = MC_RAMP if ramp else 0.0
     starts = (0.0, t_edge)
     periods = tuple(MC_T[m] for m in modes)
     grids = [np.arange(0.0, t_edge, periods[0] / 40),
@@ -357,11 +431,12 @@ def mode_change_record(fast_first=False, tau=(None, None), amp=(-0.9, 0.5), t_ed
         return q
 
     n = t.size
-    sup = np.minimum(t / MC_RAMP, 1.0) * vsup
+    sup = np.minimum(t / MC_RAMP, 1.0) * vsup if ramp else np.full(n, vsup)
     vint = np.zeros(n)
     rst = np.zeros(n)
     spike = np.zeros(n)
     fast = np.zeros(n)
+    clk = np.zeros(n)
     v = MC_VRST
     rst_until = -1.0
     spike_until = -1.0
@@ -371,14 +446,16 @@ def mode_change_record(fast_first=False, tau=(None, None), amp=(-0.9, 0.5), t_ed
         mode_fast = modes[j] if fast_edge else modes[0]
         fast[i] = sup[i] if mode_fast else 0.0
         T = periods[j]
-        if i > 0 and t[i] > MC_RAMP:
-            ta = max(t[i - 1], MC_RAMP)
+        if i > 0 and t[i] > t_on:
+            ta = max(t[i - 1], t_on)
             if ta < t_edge <= t[i]:
                 v += (charge(0, ta, t_edge) + charge(1, t_edge, t[i])) / MC_C_INT
             else:
                 v += charge(j, ta, t[i]) / MC_C_INT
         k = (t[i] - starts[j]) / T
-        on_edge = abs(k - round(k)) < 1e-6 and t[i] >= MC_RAMP
+        phase = k - np.floor(k + 1e-6)
+        clk[i] = sup[i] if 0.01 < phase <= 0.5 + 1e-6 else 0.0
+        on_edge = abs(k - round(k)) < 1e-6 and t[i] >= t_on
         if on_edge and t[i] >= rst_until and v >= MC_VTH:
             spike_until = t[i] + T
             rst_from = t[i] + T / 40
@@ -393,11 +470,125 @@ def mode_change_record(fast_first=False, tau=(None, None), amp=(-0.9, 0.5), t_ed
         a = abs(amp[j])
         return None if a <= 0.01 else starts[j] + tau[j] * np.log(100 * a)
 
-    cols = {"time": t, "vint": vint, "rst": rst, "spike": spike, "fast": fast, "vsup": sup,
+    cols = {"time": t, "clk": clk, "vint": vint, "rst": rst, "spike": spike, "fast": fast, "vsup": sup,
             "vth": np.full(n, MC_VTH), "vrst": np.full(n, MC_VRST)}
     truth = {"t_settle": (settle(0), settle(1)), "t_edge": t_edge, "windows": periods,
              "i_final": (MC_I_FIN[modes[0]], MC_I_FIN[modes[1]]), "sense": -1 if fast_first else 1}
     return cols, truth
+
+
+def powerup_record(fast=False, tau=None, amp=-0.9, t_end=None, vsup=1.8, bumps=()):
+    """A basic-mode power-up record (powerup.dat): one segment from a supply
+    ramp, no FAST change, zero input; truth as settling_record's."""
+    if t_end is None:
+        t_end = 4e-3 if fast else 20e-3
+    cols, truth = settling_record(fast_first=fast, tau=(tau, None), amp=(amp, 0.0), t_edge=t_end,
+                                     t_end=t_end, vsup=vsup, bumps=bumps, fast_edge=False)
+    zero = np.zeros_like(cols["time"])
+    cols.update({"under": zero, "sub": zero, "sig": zero})
+    return cols, truth
+
+
+def fast_change_record(fast_first=False, **kw):
+    """A fast_change record: the supply up from t = 0, the first mode settled
+    (amp 0), FAST changed at t_edge (0.4 ms slow, 40 us fast by default);
+    the new mode's current settles with 0.3 ms (fast) or 0.8 ms (slow)."""
+    kw.setdefault("t_edge", 40e-6 if fast_first else 0.4e-3)
+    kw.setdefault("tau", (None, 0.8e-3 if fast_first else 0.3e-3))
+    kw.setdefault("t_end", kw["t_edge"] + (14e-3 if fast_first else 6e-3))
+    kw.setdefault("amp", (0.0, 0.5))
+    return settling_record(fast_first=fast_first, ramp=False, **kw)
+
+
+# ---------------------------------------------------------------- SUB start and SUB change
+
+SW_DVP = 0.2       # V, the packet
+SW_SKEW = 0.025    # V: UNDER at an edge with VINT < VRST - skew
+
+
+def sub_word_record(fast=False, v0=0.0, ramp=True, n_cyc=170, sub_edges=None, amp=0.0, tau=0.5e-3,
+                    bumps=(), under_forced=(), vsup=1.8, sig=0.0):
+    """Columns of a powerup.dat or sub_change.dat record from an ideal clocked
+    IF at a constant current, and its truth.
+
+    With ramp, the supply ramps from 0 in MC_RAMP and nothing integrates or
+    fires before it ends; else it is up from t = 0. VINT starts at v0. The
+    SUB pin is high throughout when sub_edges is None, else low, high from
+    sub_edges[0] to sub_edges[1] (s), low again. The net current into C_int
+    is I_fin (1 + amp exp(-t / tau)), times (1 + b) during each bump
+    (t0, t1, b). 40 samples a clock period. At each edge kT (after the ramp)
+    with VINT >= VTH, SPIKE is high for the cycle; with SUB high a packet of
+    SW_DVP is taken whole at the edge, else RST holds VINT at VRST from one
+    sample after the edge to 0.1 T after the next. UNDER is high for the
+    cycle of each edge with VINT < VRST - SW_SKEW, and of the edges in
+    under_forced. Truth: spike and UNDER edge indices.
+    """
+    T = MC_T[fast]
+    i_fin = MC_I_FIN[fast]
+    t_on = MC_RAMP if ramp else 0.0
+    n = n_cyc * 40 + 1
+    t = np.arange(n) * (T / 40)
+    sup = np.minimum(t / MC_RAMP, 1.0) * vsup if ramp else np.full(n, vsup)
+    if sub_edges is None:
+        sub_on = np.ones(n, dtype=bool)
+    else:
+        sub_on = (t >= sub_edges[0]) & (t < sub_edges[1])
+
+    def rate(x):
+        r = i_fin * (1 + amp * np.exp(-x / tau))
+        for b0, b1, b in bumps:
+            if b0 <= x < b1:
+                r *= 1 + b
+        return r / MC_C_INT
+
+    vint = np.zeros(n)
+    rst = np.zeros(n)
+    spike = np.zeros(n)
+    under = np.zeros(n)
+    v = v0
+    hold = (-1.0, -1.0)
+    spikes, unders = [], []
+    spike_cycle = under_cycle = -1
+    for i in range(n):
+        if i > 0 and t[i] > t_on and not (hold[0] <= t[i] < hold[1]):
+            ta = max(t[i - 1], t_on)
+            v += rate(0.5 * (ta + t[i])) * (t[i] - ta)
+        if i % 40 == 0 and t[i] >= t_on:
+            k = i // 40
+            if v < MC_VRST - SW_SKEW or k in under_forced:
+                unders.append(k)
+                under_cycle = k
+            if v >= MC_VTH and not (hold[0] <= t[i] < hold[1]):
+                spikes.append(k)
+                spike_cycle = k
+                if sub_on[i]:
+                    v -= SW_DVP
+                else:
+                    hold = (t[i] + T / 40, t[i] + 1.1 * T)
+        if hold[0] <= t[i] < hold[1]:
+            v = MC_VRST
+            rst[i] = sup[i]
+        j = i % 40
+        cycle = i // 40 - (1 if j == 0 else 0)
+        spike[i] = sup[i] if cycle == spike_cycle and j != 0 else 0.0
+        under[i] = sup[i] if cycle == under_cycle and j != 0 else 0.0
+        vint[i] = v
+    phase = np.arange(n) % 40
+    cols = {
+        "time": t,
+        "clk": np.where((phase >= 1) & (phase <= 20), sup, 0.0),
+        "spike": spike,
+        "under": under,
+        "fast": sup if fast else np.zeros(n),
+        "sub": np.where(sub_on, sup, 0.0),
+        "vsup": sup,
+        "vint": vint,
+        "rst": rst,
+        "vth": np.full(n, MC_VTH),
+        "vrst": np.full(n, MC_VRST),
+        "sig": np.full(n, sig),
+    }
+    return cols, {"k": np.array(spikes), "k_under": np.array(unders), "T": T}
 
 
 def _write_text(name, filename, lines):
@@ -429,12 +620,20 @@ def write_committed():
     rows = [" " + "".join(f"{cols[n][i]: .8e} " for n in names) for i in range(12)]
     rows[7] = rows[7].replace("e-", "x-", 1)  # not a number
     _write_text("overrange_garbled", "overrange.dat", [" " + "".join(f"{n:<16}" for n in names)] + rows)
-    cols, _ = mode_change_record()
+    cols = runt_edges()
     names = list(cols)
-    rows = [" " + "".join(f"{cols[n][i]: .8e} " for n in names) for i in range(0, 4800, 400)]
-    rows[5] = rows[5].replace("e+", "E+x", 1)  # not a number
-    _write_text("mode_change_garbled", "mode_change.dat", [" " + "".join(f"{n:<16}" for n in names)] + rows)
-
+    rows = [" " + "".join(f"{cols[n][i]: .15e} " for n in names) for i in range(8)]
+    rows[4] = rows[4].replace("e-", "e-*", 1)  # not a number
+    _write_text("runt_garbled", "runt_edges.dat", [" " + "".join(f"{n:<23}" for n in names)] + rows)
+    for name, (cols, _) in [("powerup_garbled", powerup_record()),
+                            ("fast_change_garbled", fast_change_record()),
+                            ("sub_change_garbled", sub_word_record(ramp=False, v0=MC_VTH - 0.05,
+                                                                   sub_edges=(4.5e-3, 15e-3)))]:
+        names = list(cols)
+        rows = [" " + "".join(f"{cols[n][i]: .8e} " for n in names) for i in range(0, 4800, 400)]
+        rows[5] = rows[5].replace("e+", "E+x", 1)  # not a number
+        dat = name.replace("_garbled", ".dat")
+        _write_text(name, dat, [" " + "".join(f"{n:<16}" for n in names)] + rows)
 
 if __name__ == "__main__":
     write_committed()

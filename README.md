@@ -42,8 +42,9 @@ SUB mode); cells/ifm_top.spice wires them (benches .include it).
 The OTA is drawn: layout/ifm_ota.tcl (Magic, the kit's device generators;
 layout/README.md) builds it, and docs/ifm_ota-layout.png shows it. The limits
 are the locked ones in signoff/appifm.limits.toml and
-signoff/ifm_ota.limits.toml; the design-review findings R1..R8, F1..F4 and
-G1..G5 and what shows each fixed are in docs/review.md.
+signoff/ifm_ota.limits.toml; the design-review findings (R1..R8, F1..F4,
+G1..G5, S1..S4, H1..H3, J1 and J2), with the fix and the test or run that
+covers each, are in doc/design_review.rst.
 
 ## Pins
 
@@ -52,10 +53,10 @@ G1..G5 and what shows each fixed are in docs/review.md.
 | VDD, VSS | 1.62-1.98 V | 0-70 C |
 | INP, INN | 0.9 V common mode, 200 mVpp differential nominal, 300 mVpp linear | benches drive each through 100 kOhm |
 | CLK | full swing, 10 kHz (slow) or 100 kHz (fast) | the comparators decide on its rising edge |
-| FAST | static, 0 or VDD | after power-up or a change, the OTA's current settles within one period of the mode's signal (mode_change bench) |
-| SUB | static, 0 or VDD | VDD selects the charge-subtracting reset (ifm_sub): in the FIRE cycle a timed sink takes a fixed packet off C_int and RST stays low; 0 is the basic reset to VRST, and the sink then draws at most 61 pA from VDD (sub bench, ff_hot) |
+| FAST | static, 0 or VDD | after power-up or a change, the OTA's current settles within one period of the mode's signal (powerup and fast_change benches) |
+| SUB | static, 0 or VDD | VDD selects the charge-subtracting reset (ifm_sub): in the FIRE cycle a timed sink takes a fixed packet off C_int and RST stays low; 0 is the basic reset to VRST, and the sink then draws at most 61 pA from VDD (sub bench, ff_hot). After SUB changes, the processor drops the word that spans the change (sub_change bench) |
 | IBIAS | sinks a 2 nA reference drawn from VDD | counted in the power rows |
-| VTH, VRST | 0.9 V and 0.6 V bench levels | each decoupled by 20 pF on chip (one C_int of MIM) through 10 kOhm: the comparator's trip point moves by 0.4 mV against 1 nF (comp bench, notes/vth-decoupling.md), so no larger capacitor is needed |
+| VTH, VRST | 0.9 V and 0.6 V from the tag's references through at most 10 kOhm | each needs 20 pF of decoupling at the pin: the comparator's trip point then moves by 0.4 mV against 1 nF (comp bench, notes/vth-decoupling.md). The benches hold both on an ideal 20 pF; the on-chip decoupling cell (ifm_decap) is not built yet (signoff/pending) |
 | SPIKE, UNDER | kit buffers (sky130_fd_sc_hd__buf_2) | one cycle high, starting within 100 ns of a rising CLK edge; sample them on the falling edge |
 
 ## Results
@@ -241,6 +242,7 @@ that failed is listed in signoff/pending; such a design is not signed off.
 | tests/ | pytest tests; self-made cases in tests/cases/; planted faults in tests/faults/ |
 | scripts/ | generators (the ideal clocked IF curve, the crossings record, plots) |
 | crossings/ | the configuration with the four crossing corners (`make crossings`) |
-| docs/ | review table, crossings, the ideal clocked IF curve, plots |
+| doc/ | the design review table |
+| docs/ | datasheet, crossings, the ideal clocked IF curve, plots |
 | notes/ | design failures (what, cause, fix); notes/attempts/ for missed limits |
 | signoff/ | configurations, locked limits copies, pending list |

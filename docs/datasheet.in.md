@@ -73,6 +73,40 @@ The netlists each bench simulated:
 
 {{netlists}}
 
+## Reset modes
+
+{{generated}}
+
+The static pin SUB selects the reset. With SUB at 0 the switch resets VINT
+to VRST for about one cycle plus tau_r after each spike, and each spike's
+overshoot above VTH is lost. With SUB at VDD the sink (ifm_sub) takes a
+fixed packet off C_int in the FIRE cycle and RST stays low, so the
+overshoot is kept and the processor takes its windows from crossing to
+crossing. The main bench in both modes, at each corner and speed it ran
+(the extracted OTA beside the schematics of the other blocks):
+
+{{modes}}
+
+A packet is about 0.22 V nominal (the sub bench's rows below give it at
+every corner), so a period holds roughly twice as many spikes in SUB mode.
+The sink adds about one unit current with SUB high and draws at most
+100 pA with SUB low.
+
+## Multi-tone input
+
+{{generated}}
+
+Three in-band tones of unequal amplitude (50 mV at f_sig, 30 mV at
+f_sig/sqrt(2) and 20 mV at (sqrt(2) - 1) f_sig, differential peaks), 16
+periods of f_sig scored on the central 14, in the real-number model with
+the parameters of each corner, in both reset modes:
+
+{{multitone}}
+
+The transistors with the same three tones at tt, slow speed, on two periods
+(`make multitone`, outside CI) are recorded with their run in
+docs/multitone.md.
+
 ## Curves
 
 {{generated}}

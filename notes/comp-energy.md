@@ -20,3 +20,8 @@ With the fast tail that replaced the L 6 um limiter (comp-slow-tail.md), the
 comp bench gives 130-170 fJ at ss_cold and tt and 205-219 fJ at ff_hot
 (1.98 V), with one spike in six cycles: the ff_hot figure is still over the
 200 fJ budget, listed in signoff/pending.
+
+A fourth attempt halved the pair again (W 2 / L 1.25): 179 fJ at ff_hot on
+the comp bench, but the faster latch outran the main bench's time-step
+control and fired up to 16 mV below VTH in the modulator, so it was not
+taken (notes/attempts/comp_energy-4.md).
