@@ -803,7 +803,6 @@ class Sheet:
     def modes(self):
         return self.corner_mode_table([
             ("SER basic (dB)", "main.ser_db", "0"), ("SER SUB (dB)", "main.ser_db", "1"),
-            ("spikes a period, basic", "main.spikes_per_period", "0"),
             ("spikes a period, SUB", "main.spikes_per_period", "1"),
             ("power basic (nW)", "main.power_nw", "0"), ("power SUB (nW)", "main.power_nw", "1"),
             ("bad decisions basic", "main.bad_decisions", "0"), ("bad decisions SUB", "main.bad_decisions", "1")])
@@ -1065,7 +1064,7 @@ def plot_ser(sheet, path):
     points = ser_points(sheet)
     corners = [c["name"] for c in sheet.config.corners]
     plt = _pyplot()
-    fig, ax = plt.subplots(figsize=(9, 4.5))
+    fig, ax = plt.subplots(figsize=(8, 4.5))
     # four bars a corner: slow basic, slow SUB, fast basic, fast SUB
     width = 0.2
     x = np.arange(len(corners))

@@ -9,7 +9,7 @@ is written here. This comment is not copied.
 
 This datasheet is written by scripts/datasheet.py from this template and one
 finished `signoff run signoff/appifm.toml` folder. Parts marked *generated*
-come from that run; the rest is written by hand. A row that the run did not
+come from that run; the rest is the template's own text. A row that the run did not
 measure says so; no figure is carried over from another run.
 
 ## Block diagram

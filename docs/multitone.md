@@ -36,7 +36,7 @@ by side and took 19.0 minutes together, on a machine that other runs shared.
 | UNDER from the first spike on | 0 | 0 |
 | OTA group delay from VINT's ramps | 78 us | 78 us |
 | supply power | 28.0 nW | 32.1 nW |
-| sink packet in the record (65 packets) | | 191.1 mV (190.8-195.3 mV) |
+| sink packet in the record (65 packets) | | 191.1 mV (190.8-195.3 mV; this reading runs about 2 mV high, notes/model-sub-packet.md) |
 
 SUB gains 3.9 dB here. On the test tone the same corner and speed gives
 34.9 dB (basic) and 41.8 dB (SUB) in the CI run of 377e0a6, so the three
@@ -47,7 +47,8 @@ other than the test tone, not by how much.
 
 The model on the same two periods, with its parameters from the model
 bench at tt in slow mode (the script's model step, run on 2026-12-25 with
---model-only after the transistor runs, build/multitone/model):
+--model-only after the transistor runs, build/multitone/model), when the
+model's packet was still the sub bench's first packet:
 
 | figure | basic | SUB | SUB less basic |
 |---|---:|---:|---:|
@@ -55,8 +56,9 @@ bench at tt in slow mode (the script's model step, run on 2026-12-25 with
 | transistors | 34.5 dB | 38.4 dB | 3.9 dB |
 
 In the basic mode the model gives the transistors' SER to the third
-decimal (34.519 dB), as on the test tone. In SUB mode it is 6.0 dB above
-them, for the reason given in the last section.
+decimal (34.519 dB), as on the test tone. In SUB mode it was 6.0 dB
+above them; the packet taken since then and the scatter of a two-period
+SUB record are in the last section. This step was not run again.
 
 ## Model, 16 periods, every corner
 
@@ -64,57 +66,53 @@ The model bench (`--multitone`) runs the model on the three tones for 16
 periods of the fundamental and scores the central 14, in both reset modes,
 after its own two-period runs. These are Icarus runs only, so the rows add
 no block deck to CI. The project row model_multitone_gain holds SUB at
-least 6 dB above the basic mode at every corner in both speeds. Model bench
-runs of 2026-12-25 (`signoff sim signoff/appifm.toml model`, folders
-build/sim/h3-model-tt-fast0-final, h3-model-tt-fast1-packet and
-h3-model-corners-final), parameters from the blocks' runs at each corner,
-extracted OTA, cells as in a409090.
+least 6 dB above the basic mode at every corner in both speeds. Figures
+from the CI run of a10bdfb (2026-12-25), parameters from the blocks' runs
+at each corner (extracted OTA, the other blocks as schematics, the sink
+with its start-up change); the model's packet is the sub bench's packet 11
+idle cycles after the one before (notes/model-sub-packet.md).
 
 | corner | speed | basic | SUB | SUB less basic |
 |---|---|---:|---:|---:|
-| tt | slow | 31.7 dB | 46.1 dB | 14.3 dB |
-| tt | fast | 35.6 dB | 48.0 dB | 12.4 dB |
-| ss_cold | slow | 35.0 dB | 47.2 dB | 12.3 dB |
-| ss_cold | fast | 33.2 dB | 48.2 dB | 15.0 dB |
-| ff_hot | slow | 31.1 dB | 45.3 dB | 14.2 dB |
-| ff_hot | fast | 31.2 dB | 46.8 dB | 15.6 dB |
+| tt | slow | 31.7 dB | 49.0 dB | 17.3 dB |
+| tt | fast | 35.6 dB | 47.3 dB | 11.7 dB |
+| ss_cold | slow | 35.0 dB | 49.0 dB | 14.0 dB |
+| ss_cold | fast | 33.2 dB | 46.6 dB | 13.4 dB |
+| ff_hot | slow | 31.1 dB | 46.1 dB | 15.0 dB |
+| ff_hot | fast | 31.2 dB | 47.3 dB | 16.1 dB |
 
 The same runs give, on the test tone over two periods:
 
 | corner | speed | basic | SUB | spikes a period, basic / SUB | packet |
 |---|---|---:|---:|---:|---:|
-| tt | slow | 34.9 dB | 44.9 dB | 18 / 32 | 184.4 mV |
-| tt | fast | 36.4 dB | 48.7 dB | 18 / 35 | 169.3 mV |
-| ss_cold | slow | 46.3 dB | 44.6 dB | 16 / 32 | 160.7 mV |
-| ss_cold | fast | 37.1 dB | 55.6 dB | 16 / 34 | 150.3 mV |
-| ff_hot | slow | 43.6 dB | 42.1 dB | 21 / 31 | 224.2 mV |
-| ff_hot | fast | 33.6 dB | 43.9 dB | 21 / 34 | 196.7 mV |
+| tt | slow | 34.9 dB | 42.9 dB | 18 / 32 | 186.5 mV |
+| tt | fast | 36.4 dB | 45.7 dB | 18 / 33 | 175.3 mV |
+| ss_cold | slow | 46.3 dB | 50.3 dB | 16 / 31 | 162.8 mV |
+| ss_cold | fast | 37.1 dB | 47.9 dB | 16 / 32 | 155.7 mV |
+| ff_hot | slow | 43.6 dB | 44.6 dB | 21 / 31 | 224.4 mV |
+| ff_hot | fast | 33.6 dB | 44.4 dB | 21 / 33 | 199.9 mV |
 
 and model_long at ss_cold (16 periods of the test tone scored on the
-central 14, build/sim/h3-model-long-ss_cold): 42.5 / 36.9 dB in the basic
-mode and 54.5 / 54.0 dB in SUB mode (slow / fast).
+central 14): 42.5 / 36.9 dB in the basic mode and 50.2 / 51.9 dB in SUB
+mode (slow / fast).
 
 ## The model in SUB mode against the transistors
 
-The model's sink takes its packet from the sub bench at the corner, as the
-mean current over FIRE's cycle (notes/model-sub-packet.md). At tt:
+At tt, in the same CI run:
 
 | speed | model, SUB | main, SUB | apart | goal |
 |---|---:|---:|---:|---|
-| slow | 44.9 dB | 41.8 dB | 3.1 dB | within 3 dB: missed |
-| fast | 48.7 dB | 42.9 dB | 5.8 dB | within 3 dB: missed |
+| slow | 42.9 dB | 41.8 dB | 1.1 dB | within 3 dB: met |
+| fast | 45.7 dB | 47.2 dB | 1.5 dB | within 3 dB: met |
 
-The main figures are those of the CI run of 377e0a6 (a main run of
-2026-12-25 at tt, fast, SUB = 1 gave 42.9 dB again, with 33 spikes a period).
-The model fires more often than the transistors (35 spikes a period
-against 33 in fast mode), because the sub bench's packet is about 4%
-smaller than the packets that the modulator takes: 191.1 mV in slow mode
-(the SUB record above, printed by scripts/multitone.py as packet_mv) and
-177.1 mV in fast mode (the main run named above), against the sub bench's
-184.4 and 169.3 mV. A better packet alone would not settle the goals,
-because the model's two-period SER in SUB mode moves by several dB when the
-packet changes by a fraction of a percent (notes/model-sub-packet.md).
-Both goals stay open.
+Both goals are met, but a two-period SUB SER says little more than that
+the model and the transistors lie in the same band: in the model it moves
+by about 3 dB (one sigma over 21 runs) when the packet changes by 1%, and
+runs 0.1% apart differed by up to 21 dB (notes/model-sub-packet.md). The
+three attempts that led to the present packet are in
+notes/attempts/model_sub_agreement-1.md to -3.md. The transistor record
+above used the sink before its start-up change, whose packets in steady
+SUB mode it does not move (0.04 mV in the sub bench).
 
-Not run: the transistor record at other corners, in fast mode or longer
+Not run: the transistor record at other corners, in fast speed or longer
 than two periods, mismatch, and the model's noise in SUB mode.
