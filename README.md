@@ -245,8 +245,9 @@ OTA's layout on first use. `make run` runs four main runs side by side (each
 speed with SUB low and high) and judges each row on the run of its own speed
 and mode; on a clean clone of 3bc9ca8 with an empty HOME it exited 0 after
 13.7 minutes, 52 CPU-minutes, with the venv and layout built first
-(2026-12-24; not run again on a10bdfb, whose main runs took 18-19 minutes
-each in CI with eight at once); with `--at fast=0` signoff
+(2026-12-24), and on a clean clone of 6778ef9 it exited 0 after 18.0
+minutes, 68 CPU-minutes (2026-12-25, the same SER and power figures as the
+CI run); with `--at fast=0` signoff
 also judges the fast-speed rows on the slow run and exits 1 (listed in
 signoff/pending as a fault of the tool). `make sim BENCH=ota_dc CORNER=ss_cold FAST=1` runs
 one bench at one corner (in its own folder under build/sim/); `make layout`
