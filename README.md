@@ -218,7 +218,9 @@ spare. Eight basic main runs started at once; the last three mismatch
 seeds ran from 17.9 to 37.2 minutes; the SUB main runs started 26.1-36.2
 minutes in (after the locked rows' short runs) and ended 43.9-52.7 minutes
 in, before the limit cases' records, which came next. The whole CI stays
-within the 90 minutes set for it, but its core-minutes rose from about 400
+within the 90 minutes set for it on this machine; scaled by 1.5 for the
+slower machines (not run there) it would take about 110 minutes, above 90
+and near the 120 at which a landing is refused. Its core-minutes rose from about 400
 (377e0a6, estimated the same way) to 512: the main runs took 309 against
 about 280, the SUB limit cases added 35 (overrange 10.5, powerup 7.1,
 sub_change 11.9, runt 5.5), the sub bench's longer deck about 25 and the
