@@ -16,6 +16,12 @@ Vped iped 0 0.75
 Xdin 0 0 0 vdd vdd dly_in sky130_fd_sc_hd__inv_1
 Xdly vdd 0 dly_in dly_out idly ifm_delay
 XDUT vdd 0 inp inn out iped idly ibias fast ifm_ota
+* In the HSPICE-compatible mode that sign-off runs in, every sweep point is a
+* whole operating point from the junction guesses. Their direct iteration
+* never converges here and gmin stepping finds each point anyway; skipping it
+* takes a run from 20 s to 8 s. reltol 1e-5 costs no more and steadies gm's
+* finite differences (notes/short-bench-cost.md).
+.options noopiter reltol=1e-5
 .control
 set num_threads=1
 dc Vvid -0.3 0.3 0.002

@@ -89,7 +89,9 @@ Xoff_high vdd_off 0 vint_off_high ibias high sub_low ifm_sub
 .control
 set num_threads=1
 let tstop = 16*tper
-let tmax = tper/2000
+* T/200: at T/2000 every figure agreed within 0.002 mV or 0.03% (tt, both
+* speeds) and a run took 6.6 times as long
+let tmax = tper/200
 tran 2n $&tstop 0 $&tmax
 
 * packet: VINT drop over the FIRE cycle plus the net input charge of that

@@ -130,8 +130,8 @@ bench counts 3-11 decisions beyond 1 mV of VTH: there the comparator's own
 offset, a few mV, moves its trip point; the row on bad_decisions judges the
 corner runs, where the trip point is within 0.2 mV of VTH. The blocks'
 shortest benches at the four crossings of the ranges are in
-docs/crossings.md (`make crossings`, outside CI, from an earlier commit
-with the same comparator, delay and OTA): every row is met there but
+docs/crossings.md (`make crossings`, outside CI, run on this commit's
+decks, SUB mode in the runt bench included): every row is met there but
 comp_energy (218.7 fJ at ff, 70 C, 1.98 V). A fourth attempt at the
 comparator's energy, a pair of half the area, gave 179 fJ on the comp
 bench but fired up to 16 mV below VTH in the main bench, because its
@@ -176,9 +176,9 @@ notes/sub-start-burst.md). Figures from the CI run named above.
 
 The three tones are 50 mV at f_sig, 30 mV at f_sig/sqrt(2) and 20 mV at
 (sqrt(2) - 1) f_sig (recon/multitone.py). On transistors (`make multitone`,
-outside CI, tt, slow speed, two periods, the sink before its start-up
-change) they gave 34.5 dB in the basic mode and 38.4 dB in SUB mode
-(docs/multitone.md). The model's SUB SER on two periods moves by about
+outside CI, tt, slow speed, two periods, run again with the present sink)
+they gave 34.5 dB in the basic mode and 38.4 dB in SUB mode, where the
+model gives 34.5 and 46.3 dB (docs/multitone.md). The model's SUB SER on two periods moves by about
 3 dB (one sigma) when its packet changes by 1%, so its agreement with the
 transistors on one record says little more than that both lie in the same
 band (notes/model-sub-packet.md). With mismatch the sink current over VINT

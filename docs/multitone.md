@@ -23,10 +23,13 @@ the reset mode, gain and offset fit, against the sum of the tones.
 
 benches/multitone.sp is the main bench with the three tones in place of the
 test tone, and benches/main_post.py scores it on the central period of two
-against the input that it reads back. Run by scripts/multitone.py on
-2026-12-25 from a working tree on commit a409090, at tt in slow mode, with
-the extracted OTA and the other blocks as schematics. The two runs went side
-by side and took 19.0 minutes together, on a machine that other runs shared.
+against the input that it reads back. Run by `make multitone` on
+2026-12-25 from a working tree on commit 219f0f2 with the ota_dc and sub
+decks of the commit after it (the sink with its start-up change), at tt in
+slow mode, with the extracted OTA and the other blocks as schematics. The
+two runs went side by side and took 22.4 minutes together, on a machine
+that other runs shared. The same record on commit a409090, with the sink
+before its start-up change, gave the same figures to the first decimal.
 
 | figure | basic (SUB = 0) | SUB = 1 |
 |---|---:|---:|
@@ -46,19 +49,19 @@ edges, so this record shows that the SUB mode keeps its lead on an input
 other than the test tone, not by how much.
 
 The model on the same two periods, with its parameters from the model
-bench at tt in slow mode (the script's model step, run on 2026-12-25 with
---model-only after the transistor runs, build/multitone/model), when the
-model's packet was still the sub bench's first packet:
+bench at tt in slow mode (the script's model step in the same run,
+build/multitone/model); the model's packet is the sub bench's packet 11
+idle cycles after the one before (notes/model-sub-packet.md):
 
 | figure | basic | SUB | SUB less basic |
 |---|---:|---:|---:|
-| model | 34.5 dB | 44.4 dB | 9.9 dB |
+| model | 34.5 dB | 46.3 dB | 11.8 dB |
 | transistors | 34.5 dB | 38.4 dB | 3.9 dB |
 
 In the basic mode the model gives the transistors' SER to the third
-decimal (34.519 dB), as on the test tone. In SUB mode it was 6.0 dB
-above them; the packet taken since then and the scatter of a two-period
-SUB record are in the last section. This step was not run again.
+decimal (34.519 dB), as on the test tone. In SUB mode it is 7.8 dB above
+them (6.0 dB with the sub bench's first packet, 2026-12-25 on a409090);
+the scatter of a two-period SUB record is in the last section.
 
 ## Model, 16 periods, every corner
 
@@ -110,9 +113,7 @@ the model and the transistors lie in the same band: in the model it moves
 by about 3 dB (one sigma over 21 runs) when the packet changes by 1%, and
 runs 0.1% apart differed by up to 21 dB (notes/model-sub-packet.md). The
 three attempts that led to the present packet are in
-notes/attempts/model_sub_agreement-1.md to -3.md. The transistor record
-above used the sink before its start-up change, whose packets in steady
-SUB mode it does not move (0.04 mV in the sub bench).
+notes/attempts/model_sub_agreement-1.md to -3.md.
 
 Not run: the transistor record at other corners, in fast speed or longer
 than two periods, mismatch, and the model's noise in SUB mode.
