@@ -191,10 +191,14 @@ extracted netlist beside the schematics of the other blocks.
        the 30-minute limit and CI failed at 110 minutes
      - high
      - patience = 2 (a main run may take 60 minutes); the SUB main rows first
-       among the project's rows; limit-case records sized; ``.ci/run`` prints
+       among the project's rows; limit-case records sized; ota_dc and sub at
+       their records' cost (notes/short-bench-cost.md); ``.ci/run`` prints
        its wall and CPU time
      - ``.ci/run``'s printed times and scripts/run_times.py's table in the
-       README's CI record
+       README's CI record; the CI run of 6ea67f9, on a day when the machine
+       ran 1.37 times slower: 85.9 minutes, main runs 22.9-28.1 of their 60
+       minutes (bench-times in signoff/pending: about 454 core-minutes at
+       the earlier speed against the about 400 aimed at)
    * - J2
      - in SUB mode nothing sets VINT at power-up: 1.79-1.96 V in slow runs,
        near 0 V in fast ones and after a supply ramp

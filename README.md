@@ -62,7 +62,7 @@ covers each, are in doc/design_review.rst.
 ## Results
 
 All figures below come from one CI run: `bash .ci/run` on a clean clone of
-commit a10bdfb with an empty HOME, on 2026-12-25, on this project's 8-core
+commit 6ea67f9 with an empty HOME, on 2026-12-25, on this project's 8-core
 machine. It runs `make test` (449 tests passed, then `signoff run` on both
 configurations) and ended with exit 0: appifm SIGNOFF OPEN, with
 comp_energy its one open row (signoff/pending), and ifm_ota SIGNOFF PASS.
@@ -172,7 +172,7 @@ notes/sub-start-burst.md). Figures from the CI run named above.
 | model SER at tt against the transistors' (slow / fast) | within 3 dB (project goals) | 42.9 / 45.7 dB against 41.8 / 47.2 dB: 1.1 / 1.5 dB apart | 0 dB | model and main, tt |
 | model SER, every corner, both speeds | >= 26 dB (project row) | 42.9 to 50.3 dB | 33.6 to 46.3 dB | model |
 | model, 16 periods scored on the central 14, ss_cold, slow / fast | (printed) | 50.2 / 51.9 dB | 42.5 / 36.9 dB | model_long |
-| model, three tones, 16 periods scored on the central 14 | SUB >= basic + 6 dB (project row) | 46.1 to 49.0 dB | 31.1 to 35.6 dB; SUB 11.7 to 17.3 dB above | model, every corner, both speeds |
+| model, three tones, 16 periods scored on the central 14 | SUB >= basic + 6 dB (project row) | 46.1 to 49.7 dB | 31.1 to 35.6 dB; SUB 13.4 to 17.3 dB above | model, every corner, both speeds |
 
 The three tones are 50 mV at f_sig, 30 mV at f_sig/sqrt(2) and 20 mV at
 (sqrt(2) - 1) f_sig (recon/multitone.py). On transistors (`make multitone`,
@@ -187,48 +187,53 @@ moves by 1.4 to 9.3% (10 seeds at tt, before the start-up change), against
 
 ### CI time
 
-.ci/run took 75.6 minutes of wall time on 8 cores (4,538 s, printed by the
-run), and its children used 540.0 CPU-minutes of user and 4.2 of system
-time. Within it, `signoff run` on appifm took about 73 minutes: 64.8 from
-the first run's start to the last run's end, then 9 minutes of planted
-faults; ifm_ota, run beside it, took under a minute of simulation. The run
-folders give (scripts/run_times.py, printed at the end of .ci/run; a run
-lasts from its folder's first file to its last):
+.ci/run took 85.9 minutes of wall time on 8 cores (5,152 s, printed by the
+run), and its children used 636.3 CPU-minutes of user and 5.6 of system
+time. Within it, `signoff run` on appifm took about 84 minutes: 77.9 from
+the first run's start to the last run's end, then 5.6 minutes of planted
+faults; ifm_ota, run beside it, took under a minute of simulation. That
+day the machine ran the same decks 1.37 times slower than in the CI run of
+a10bdfb (main at tt, slow: the same 323,812 time points in 23.5 minutes
+against 18.5), the state of the slower machines of the project's kind. The
+run folders give (scripts/run_times.py, printed at the end of .ci/run; a
+run lasts from its folder's first file to its last):
 
 | configuration, bench | runs | core-minutes | longest run (minutes) |
 |---|---|---|---|
-| appifm, all benches | 185 | 511.7 | |
-| main | 17 | 309.0 | 19.2 |
-| sub | 26 | 41.4 | 1.7 |
-| overrange | 6 | 32.1 | 5.6 |
-| powerup | 8 | 25.0 | 6.0 |
-| fast_change | 4 | 24.0 | 9.5 |
-| ota_dc | 66 | 22.2 | 0.5 |
-| model | 6 | 18.7 | 3.2 |
-| sub_change | 2 | 11.9 | 6.0 |
-| runt | 8 | 9.5 | 1.5 |
-| model_long | 2 | 6.3 | 3.1 |
-| under, encoder_flow, delay, encoder, comp, noise, ota_ac | 35 | 11.5 | 2.9 |
-| ifm_ota, ota_dc | 6 | 3.5 | 0.7 |
+| appifm, all benches | 185 | 622.0 | |
+| main | 17 | 423.0 | 28.1 |
+| overrange | 6 | 45.1 | 8.3 |
+| powerup | 8 | 36.8 | 8.3 |
+| fast_change | 4 | 33.7 | 13.5 |
+| sub_change | 2 | 17.4 | 9.2 |
+| ota_dc | 66 | 14.3 | 0.3 |
+| model | 6 | 12.4 | 2.5 |
+| runt | 8 | 11.2 | 1.7 |
+| sub | 26 | 7.9 | 0.4 |
+| model_long | 2 | 5.0 | 2.6 |
+| under, encoder_flow, delay, encoder, comp, noise, ota_ac | 40 | 15.2 | 3.6 |
+| ifm_ota, ota_dc | 6 | 3.2 | 0.6 |
 
-The main runs took 17.9-19.2 minutes each with eight runs at once; their
-limit is 60 minutes (30 times patience 2), so a run 1.5 times slower, as on
-the slower machines of the project's kind, still ends with 20 minutes to
-spare. Eight basic main runs started at once; the last three mismatch
-seeds ran from 17.9 to 37.2 minutes; the SUB main runs started 26.1-36.2
-minutes in (after the locked rows' short runs) and ended 43.9-52.7 minutes
-in, before the limit cases' records, which came next. The whole CI stays
-within the 90 minutes set for it on this machine; scaled by 1.5 for the
-slower machines (not run there) it would take about 110 minutes, above 90
-and near the 120 at which a landing is refused. Its core-minutes rose from about 400
-(377e0a6, estimated the same way) to 512: the main runs took 309 against
-about 280, the SUB limit cases added 35 (overrange 10.5, powerup 7.1,
-sub_change 11.9, runt 5.5), the sub bench's longer deck about 25 and the
-model's SUB and three-tone runs about 6, while the cut overrange (21.6
-against about 34) and the split mode_change (41.9 against about 47) saved
-about 17.
-Both figures and the specification's 30-minute aim are in the bench-times
-row of signoff/pending. Where a main run's time goes is in
+The main runs took 22.9-28.1 minutes each with eight runs at once; their
+limit is 60 minutes (30 times patience 2), so the longest ended with 32
+minutes to spare. Eight basic main runs started at once; the last three
+mismatch seeds ran from 22.9-23.5 to 48.1-51.6 minutes; the SUB main runs
+started 29.1-32.3 minutes in (after the locked rows' short runs) and ended
+54.1-57.8 minutes in, but for the last, SUB at ff_hot in fast speed, which
+found no free core until a mismatch seed ended: 48.1 to 71.9 minutes.
+Seventeen main runs on eight cores take three rounds, so the wall time is
+about three main runs plus the planted faults, whatever the order.
+
+The whole CI stayed within the 90 minutes set for it on that day's slower
+machine; on a machine 1.5 times slower than a10bdfb's it would take about
+94 minutes by scaling (not run there). Its core-minutes, at a10bdfb's speed,
+come to about 454 against about 400 for 377e0a6 (estimated the same way):
+the main runs about 309, ota_dc, sub and the model about 29 after their
+cut from 89 (notes/short-bench-cost.md), and the limit-case records and
+other short benches about 116. The three attempts at that budget are in
+notes/attempts/ci_core_minutes-1.md to -3.md; the figures and the
+specification's 30-minute aim are in the bench-times row of
+signoff/pending. Where a main run's time goes is in
 notes/main-bench-cost.md. `make run` (four main runs side by side) shares
 the configuration's limits.
 

@@ -70,7 +70,7 @@ periods of the fundamental and scores the central 14, in both reset modes,
 after its own two-period runs. These are Icarus runs only, so the rows add
 no block deck to CI. The project row model_multitone_gain holds SUB at
 least 6 dB above the basic mode at every corner in both speeds. Figures
-from the CI run of a10bdfb (2026-12-25), parameters from the blocks' runs
+from the CI run of 6ea67f9 (2026-12-25), parameters from the blocks' runs
 at each corner (extracted OTA, the other blocks as schematics, the sink
 with its start-up change); the model's packet is the sub bench's packet 11
 idle cycles after the one before (notes/model-sub-packet.md).
@@ -78,7 +78,7 @@ idle cycles after the one before (notes/model-sub-packet.md).
 | corner | speed | basic | SUB | SUB less basic |
 |---|---|---:|---:|---:|
 | tt | slow | 31.7 dB | 49.0 dB | 17.3 dB |
-| tt | fast | 35.6 dB | 47.3 dB | 11.7 dB |
+| tt | fast | 35.6 dB | 49.7 dB | 14.1 dB |
 | ss_cold | slow | 35.0 dB | 49.0 dB | 14.0 dB |
 | ss_cold | fast | 33.2 dB | 46.6 dB | 13.4 dB |
 | ff_hot | slow | 31.1 dB | 46.1 dB | 15.0 dB |
@@ -93,11 +93,17 @@ The same runs give, on the test tone over two periods:
 | ss_cold | slow | 46.3 dB | 50.3 dB | 16 / 31 | 162.8 mV |
 | ss_cold | fast | 37.1 dB | 47.9 dB | 16 / 32 | 155.7 mV |
 | ff_hot | slow | 43.6 dB | 44.6 dB | 21 / 31 | 224.4 mV |
-| ff_hot | fast | 33.6 dB | 44.4 dB | 21 / 33 | 199.9 mV |
+| ff_hot | fast | 33.6 dB | 47.8 dB | 21 / 33 | 199.9 mV |
 
 and model_long at ss_cold (16 periods of the test tone scored on the
 central 14): 42.5 / 36.9 dB in the basic mode and 50.2 / 51.9 dB in SUB
 mode (slow / fast).
+
+In the CI run of a10bdfb, whose sub bench took the packets at a step limit
+of T/2000 (within 0.002 mV of these, notes/short-bench-cost.md), tt in
+fast speed gave 47.3 dB in SUB mode on the three tones (11.7 dB above the
+basic mode) and ff_hot in fast speed 44.4 dB in SUB mode on the test tone;
+every other figure above came out the same.
 
 ## The model in SUB mode against the transistors
 
