@@ -211,3 +211,10 @@ extracted netlist beside the schematics of the other blocks.
        running; the sink's bias now starts near its level, and a SUB edge
        inside a FIRE cycle waits for the next cycle,
        notes/sub-change-first-packet.md)
+   * - K1
+     - power-up figures measured with IBIAS already flowing; VRST's need to
+       sink the reset charge unstated
+     - medium
+     - pin table, results and datasheet rows state the condition; the VRST
+       row says its reference must sink
+     - reading

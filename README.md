@@ -43,7 +43,7 @@ The OTA is drawn: layout/ifm_ota.tcl (Magic, the kit's device generators;
 layout/README.md) builds it, and docs/ifm_ota-layout.png shows it. The limits
 are the locked ones in signoff/appifm.limits.toml and
 signoff/ifm_ota.limits.toml; the design-review findings (R1..R8, F1..F4,
-G1..G5, S1..S4, H1..H3, J1 and J2), with the fix and the test or run that
+G1..G5, S1..S4, H1..H3, J1, J2 and K1), with the fix and the test or run that
 covers each, are in doc/design_review.rst.
 
 ## Pins
@@ -53,10 +53,10 @@ covers each, are in doc/design_review.rst.
 | VDD, VSS | 1.62-1.98 V | 0-70 C |
 | INP, INN | 0.9 V common mode, 200 mVpp differential nominal, 300 mVpp linear | benches drive each through 100 kOhm |
 | CLK | full swing, 10 kHz (slow) or 100 kHz (fast) | the comparators decide on its rising edge |
-| FAST | static, 0 or VDD | after power-up or a change, the OTA's current settles within one period of the mode's signal (powerup and fast_change benches) |
+| FAST | static, 0 or VDD | after power-up with IBIAS already flowing, or after a change, the OTA's current settles within one period of the mode's signal (powerup and fast_change benches) |
 | SUB | static, 0 or VDD | VDD selects the charge-subtracting reset (ifm_sub): in the FIRE cycle a timed sink takes a fixed packet off C_int and RST stays low; 0 is the basic reset to VRST, and the sink then draws at most 61 pA from VDD (sub bench, ff_hot). After SUB changes, the processor drops the word that spans the change (sub_change bench) |
-| IBIAS | sinks a 2 nA reference drawn from VDD | counted in the power rows |
-| VTH, VRST | 0.9 V and 0.6 V from the tag's references through at most 10 kOhm | each needs 20 pF of decoupling at the pin: the comparator's trip point then moves by 0.4 mV against 1 nF (comp bench, notes/vth-decoupling.md). The benches hold both on an ideal 20 pF; the on-chip decoupling cell (ifm_decap) is not built yet (signoff/pending) |
+| IBIAS | sinks a 2 nA reference drawn from VDD | counted in the power rows. The power-up figures hold with the 2 nA already flowing when the supply ramps. A reference that rises with the supply must first charge the mirror gates on IBIAS at 2 nA, and fast mode can then miss settling within one signal period; the benches do not run that case |
+| VTH, VRST | 0.9 V and 0.6 V from the tag's references through at most 10 kOhm | each needs 20 pF of decoupling at the pin: the comparator's trip point then moves by 0.4 mV against 1 nF (comp bench, notes/vth-decoupling.md). The benches hold both on an ideal 20 pF; the on-chip decoupling cell (ifm_decap) is not built yet (signoff/pending). In the basic reset, VRST sinks the charge that each reset takes off C_int, C_int (VTH - VRST) a spike, so its reference must sink as well as source |
 | SPIKE, UNDER | kit buffers (sky130_fd_sc_hd__buf_2) | one cycle high, starting within 100 ns of a rising CLK edge; sample them on the falling edge |
 
 ## Results
@@ -108,7 +108,7 @@ and cap low).
 | under-range trip point, VINT - VRST | -40 to -15 mV | -23.6 to -32.6 mV; 10 seeds -22.8 to -29.2 mV | under |
 | overload of -0.4 V for 120 cycles: UNDER missed, false, wrong unmarked windows | 0 | 0 | overrange, ss_cold and ff_hot, both speeds |
 | near-threshold edges down to 60 pV: resets without a spike, spikes without a reset | 0 | 0 | runt, ss_cold and ff_hot, both speeds |
-| power-up to a settled window | <= 50 / 5 ms | 4.8-5.1 ms (slow) / 2.33-2.45 ms (fast) | powerup, ss_cold and ff_hot |
+| power-up to a settled window | <= 50 / 5 ms | 4.8-5.1 ms (slow) / 2.33-2.45 ms (fast), IBIAS at 2 nA before the supply ramps | powerup, ss_cold and ff_hot |
 | FAST change, OTA current within 1% | <= 5 ms (rising) / 50 ms (falling) | 3.32-4.19 ms (rising) / 2.05-3.98 ms (falling) | fast_change, ss_cold and ff_hot |
 | drawn OTA: DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; 176.1 x 230.9 um | signoff/ifm_ota.toml |
 | model SER at tt against the transistors' (slow / fast) | within 3 dB | 34.9 / 36.4 dB against 34.9 / 36.4 dB: 0 dB apart | model and main, tt (goals) |
@@ -167,7 +167,7 @@ notes/sub-start-burst.md). Figures from the CI run named above.
 | supply current added, SUB high / low | <= 1.5 I_u / 100 pA | 1.04 to 1.20 I_u / 7.2 to 75 pA | | sub, every corner |
 | overload of -0.4 V: UNDER missed, false, wrong unmarked windows, bad decisions | 0 | 0 | 0 | overrange, ss_cold slow and ff_hot fast |
 | near-threshold edges: packets without a spike, spikes without a packet | 0 | 0 (partial packets at most 0.0024% of Q_p) | | runt, ss_cold and ff_hot, both speeds |
-| power-up from VINT at 0 V or at VDD: first good word; wrong unmarked windows | <= 50 / 5 ms; 0 | 3.0-6.8 ms (slow) / 0.32-0.59 ms (fast); 0 | | powerup, ss_cold slow and ff_hot fast |
+| power-up from VINT at 0 V or at VDD: first good word; wrong unmarked windows | <= 50 / 5 ms; 0 | 3.0-6.8 ms (slow) / 0.32-0.59 ms (fast); 0, IBIAS at 2 nA from the start (before the supply ramps) | | powerup, ss_cold slow and ff_hot fast |
 | SUB raised and lowered while running: first good word; wrong unmarked windows | <= 50 / 5 ms; 0 | 3.67 ms (slow) / 0.38 ms (fast); 0 | | sub_change, ss_cold slow and ff_hot fast |
 | model SER at tt against the transistors' (slow / fast) | within 3 dB (project goals) | 42.9 / 45.7 dB against 41.8 / 47.2 dB: 1.1 / 1.5 dB apart | 0 dB | model and main, tt |
 | model SER, every corner, both speeds | >= 26 dB (project row) | 42.9 to 50.3 dB | 33.6 to 46.3 dB | model |
