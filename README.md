@@ -67,9 +67,13 @@ machine. It runs `make test` (449 tests passed, then `signoff run` on both
 configurations) and ended with exit 0: appifm SIGNOFF OPEN, with
 comp_energy its one open row (signoff/pending), and ifm_ota SIGNOFF PASS.
 Every planted fault was caught and every goal was met. The datasheet,
-docs/datasheet.md, and its curves were made from that run's folder by
-scripts/datasheet.py (`make datasheet` reads build/signoff/appifm), and
-docs/overrange.png from its overrange run at ss_cold, slow speed
+docs/datasheet.md, and its curves were made by scripts/datasheet.py (`make
+datasheet` reads build/signoff/appifm) from the folder of `make signoff` on
+a clean clone of commit bcd241c, on 2026-12-26, whose decks, cells and
+limits are those of 6ea67f9 (rows' descriptions and documents changed): it
+ended with the same verdicts, and every figure of the datasheet equals
+that of the datasheet made from the folder of 6ea67f9. docs/overrange.png
+comes from the overrange run of 6ea67f9 at ss_cold, slow speed
 (scripts/overrange_plot.py).
 
 What is extracted: the OTA is drawn, so every transistor row that holds the
