@@ -241,6 +241,14 @@ signoff/pending. Where a main run's time goes is in
 notes/main-bench-cost.md. `make run` (four main runs side by side) shares
 the configuration's limits.
 
+The CI run of d6295da (2026-12-26, the same decks and cells; documents
+changed) took 89.6 minutes (5,376 s), 661.3 user and 5.7 system
+CPU-minutes, 645.8 core-minutes of appifm runs. Main at tt, slow computed
+the same 323,812 time points in 23.4 minutes, as on the day above, but the
+second and third rounds of main runs took 25.5-31.2 minutes each against
+22.9-28.1; the last main run ended 76.6 minutes in and the planted faults
+took 6.7 minutes. That run ended 0.4 minutes inside the 90 set for CI.
+
 ## Use
 
 On a machine with ngspice, Magic, Netgen, KLayout, Icarus Verilog,
